@@ -1,0 +1,458 @@
+"""Sizer of lna_core: a simulation-based evolutionary search, then Levenberg-Marquardt.
+
+The method follows Y. Li, "A simulation-based evolutionary approach to LNA circuit design
+optimization", Applied Mathematics and Computation 209 (2009), Section 2: genes in discrete
+steps between bounds (Section 2.1.1), a fitness that is a weighted sum of misses whose weights
+grow while a target stays missed (2.1.2), tournaments of two (2.1.3), uniform crossover
+(2.1.4), per-gene mutation (2.1.5), and Levenberg-Marquardt on the continuous values once the
+evolution saturates (2.2), here scipy.optimize.least_squares(method='lm'), rounded back onto
+the grid and handed back to the population.
+
+Each evaluation runs alfselfcal/decks/core_size.sp at typical: lna_core with its coils, the
+pads (cparasitic 80 fF), the 2 kV ESD diodes and the detector load (cap_cmim 150 fF) at rfin
+and rfout, biased by a bench current source 10 uA*(10+code) into the bias diode. One deck gives
+the operating point, NF (.noise at 2.14 GHz), the loaded tank's |Z| (.ac), and .sp in the band
+and 0.1-10 GHz at codes 10, 0 and 31. Up to 4 workers, one ngspice process and run folder
+(build/size/wN) each, one thread each.
+
+    python -m alfselfcal.sizer [--seed 1] [--population 50] [--generations 40] [--workers 4]
+
+prints the chosen values, the fitness history, S21 at codes 0, 10, 31 and dS21/dcode near
+code 10, writes the chosen values into ip/lna_core.sp and the record runs/size.md.
+"""
+
+import argparse
+import datetime
+import multiprocessing
+import re
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from alfselfcal import kit, rf
+
+ROOT = Path(__file__).resolve().parent.parent
+CORE = ROOT / "ip/lna_core.sp"
+COIL = ROOT / "ip/coil.sp"
+DECK = ROOT / "alfselfcal/decks/core_size.sp"
+RUNS = ROOT / "build/size"
+RECORD = ROOT / "runs/size.md"
+
+
+@dataclass(frozen=True)
+class Gene:
+    """One parameter in discrete steps: value = low + index*step, index 0..count-1."""
+    name: str
+    low: float
+    high: float
+    step: float
+    unit: str = ""
+
+    @property
+    def count(self):
+        return int(round((self.high - self.low) / self.step)) + 1
+
+    def value(self, index):
+        return self.low + int(index) * self.step
+
+    def index(self, value):
+        return int(np.clip(round((value - self.low) / self.step), 0, self.count - 1))
+
+
+# The core's genes. nf1 also sets the core current: I_core = nf1/2 * Idac (bias law), so
+# 100 uA a finger at code 10; 60 fingers is the 6 mA budget.
+GENES = [
+    Gene("nf1", 20, 60, 2, "fingers"),
+    Gene("nf2", 10, 300, 2, "fingers"),
+    Gene("lg", 1e-9, 30e-9, 0.25e-9, "H"),
+    Gene("ls", 0.1e-9, 3e-9, 0.05e-9, "H"),
+    Gene("ld", 0.5e-9, 12e-9, 0.1e-9, "H"),
+    Gene("csh", 0.05e-12, 2e-12, 0.05e-12, "F"),
+    Gene("ct", 0.1e-12, 5e-12, 0.05e-12, "F"),
+    Gene("rt", 50, 2000, 10, "ohm"),
+    Gene("ctap", 0.1e-12, 6e-12, 0.05e-12, "F"),
+    Gene("cex", 0.05e-12, 1.5e-12, 0.05e-12, "F"),
+]
+
+# Targets at typical, code 10 unless stated: (name, miss as a function of the figures, in units
+# of a tolerance, 0 when met).
+TARGETS = [
+    ("s21", lambda f: max(0.0, abs(f["s21_c10"] - 13.0) - 0.3) / 0.3),
+    ("flat", lambda f: max(0.0, f["ripple"] - 0.4) / 0.2),
+    ("s11", lambda f: max(0.0, f["s11_max"] + 12.0) / 2.0),
+    ("nf", lambda f: max(0.0, f["nf"] - 2.8) / 0.3),
+    ("k", lambda f: max(0.0, 1.2 - f["k_min"]) / 0.2),
+    ("delta", lambda f: max(0.0, f["delta_max"] - 0.9) / 0.05),
+    ("gm_id", lambda f: max(0.0, f["gm_id"] - 12.0) / 1.0),
+    ("current", lambda f: max(0.0, f["i_core"] - 6e-3) / 0.5e-3),
+    ("tank_q", lambda f: max(0.0, f["tank_q"] - 4.0) / 0.5),
+    # M1's Vds - Vdsat >= 100 mV at typical code 10 and at slow_cold code 31 (Budgets: DC levels)
+    ("vds_margin", lambda f: max(0.0, 0.1 - min(f["vds_margin"], f["vds_margin_sc31"])) / 0.05),
+]
+FAILED_MISS = 20.0  # each target's miss for a deck that failed (counted and printed)
+
+
+# ----------------------------------------------------------------------------- decks
+
+BLOCK = re.compile(r"(\* SIZER VALUES BEGIN.*?\n)(.*?)(\* SIZER VALUES END)", re.S)
+
+
+def core_text(values, note=None):
+    """ip/lna_core.sp with its generated block set to values (the coil values as globals)."""
+    text = CORE.read_text()
+    found = BLOCK.search(text)
+    if not found:
+        raise RuntimeError(f"{CORE}: no SIZER VALUES block")
+    coils = ".param lna_lg={lg:.4g} lna_ls={ls:.4g} lna_ld={ld:.4g}\n".format(**values)
+    inner = (".param nf1={nf1:d} nf2={nf2:d} csh={csh:.4g} ct={ct:.4g} rt={rt:.4g} ctap={ctap:.4g} "
+             "cex={cex:.4g}\n").format(**dict(values, nf1=int(values["nf1"]), nf2=int(values["nf2"])))
+    block = (f"* {note}\n" if note else "") + coils + ".subckt lna_core rfin lg1 lg2 ls ld rfout vb vdd vss\n" + inner
+    return text[:found.start(2)] + block + text[found.end(2):]
+
+
+def deck_text(values, codes=(10, 0, 31), corner="typical", cpad=80e-15, cdet=150e-15):
+    core = core_text(values)
+    return Template(DECK.read_text()).substitute(
+        header=kit.header(corner), coil=COIL, core=core, lg=f"{values['lg']:.5g}", ls=f"{values['ls']:.5g}",
+        ld=f"{values['ld']:.5g}", cpad=f"{cpad:.4g}", cdet=f"{cdet:.4g}", codes=" ".join(map(str, codes)))
+
+
+def margin_deck(values, corner="slow_cold", code=31):
+    """The core deck at a corner and code with only its operating point (M1's Vds - Vdsat)."""
+    text = deck_text(values, (code,), corner).replace("Idac vdd vb dc {10u*(10+10)}", f"Idac vdd vb dc {10e-6 * (10 + code):g}")
+    head, control = text.split(".control\n", 1)
+    ops = control.split("noise v(rfout)", 1)[0]
+    if "vmarg1" not in ops or "Idac vdd vb dc {10u" in head:
+        raise RuntimeError("core_size.sp no longer has the layout that margin_deck expects")
+    return head + ".control\n" + ops + ".endc\n.end\n"
+
+
+def simulate(values, folder, codes=(10, 0, 31), corner="typical"):
+    """Run the core deck in folder and return its figures; raises on any failure.
+
+    A second, operating-point-only run gives M1's Vds - Vdsat at slow_cold and code 31.
+    """
+    folder = Path(folder)
+    for old in folder.glob("*_c*"):
+        old.unlink()
+    log = kit.run(deck_text(values, codes, corner), folder, minutes=3)
+    op = kit.values(log)
+    for name in ("id1", "gm1", "gmid1", "vds1", "vdsat1", "vmarg1"):
+        if name not in op or not np.isfinite(op[name]):
+            raise kit.SpiceError(f"{name} missing from the operating point")
+    figures = {"i_core": op["id1"], "gm_id": op["gmid1"], "vds_margin": op["vmarg1"], "vds1": op["vds1"],
+               "vdsat1": op["vdsat1"], "nf": float(rf.nf_db(rf.read_inoise(log)))}
+    names, table = rf.read_wrdata(folder / "zld.txt")
+    figures["tank_q"] = float(rf.tank_q(table[:, 0], table[:, 1]))
+    figures["tank_f0"] = float(table[np.argmax(table[:, 1]), 0])
+    k_min, delta_max = np.inf, 0.0
+    for code in codes:
+        freq, s = rf.read_sparams(folder / f"band_c{code}")
+        if len(freq) != 3:
+            raise ValueError(f"band_c{code}: {len(freq)} points, expected 3")
+        s21 = rf.db20(s[:, 1, 0])
+        figures[f"s21_c{code}"] = float(s21[1])
+        if code == 10:
+            figures["ripple"] = float(s21.max() - s21.min())
+            figures["s11_max"] = float(rf.db20(s[:, 0, 0]).max())
+            figures["s21_band"] = [float(x) for x in s21]
+        if code in (10, 0, 31):
+            freq, s = rf.read_sparams(folder / f"wide_c{code}")
+            k, delta = rf.rollett(freq, s)
+            if k.min() < k_min:
+                k_min, figures["k_min_at"] = float(k.min()), (code, float(freq[np.argmin(k)]))
+            if delta.max() > delta_max:
+                delta_max, figures["delta_max_at"] = float(delta.max()), (code, float(freq[np.argmax(delta)]))
+    figures["k_min"], figures["delta_max"] = k_min, delta_max
+    op = kit.values(kit.run(margin_deck(values), folder / "sc31", minutes=3))
+    if "vmarg1" not in op or not np.isfinite(op["vmarg1"]):
+        raise kit.SpiceError("vmarg1 missing from the slow_cold operating point")
+    figures["vds_margin_sc31"], figures["vds1_sc31"], figures["vdsat1_sc31"] = op["vmarg1"], op["vds1"], op["vdsat1"]
+    return figures
+
+
+def misses(figures):
+    return np.array([miss(figures) for _, miss in TARGETS])
+
+
+# ----------------------------------------------------------------------------- workers
+
+_FOLDER = None
+
+
+def _init_worker(counter):
+    global _FOLDER
+    with counter.get_lock():
+        counter.value += 1
+        _FOLDER = RUNS / f"w{counter.value}"
+
+
+def _evaluate(values):
+    """(figures or None, error text) for one set of values, in this worker's folder."""
+    try:
+        return simulate(values, _FOLDER), ""
+    except (kit.SpiceError, ValueError) as error:
+        return None, str(error)
+
+
+class CoreCost:
+    """The sizer's cost on the pool of ngspice workers, with a cache by grid point."""
+
+    def __init__(self, workers):
+        self.pool = multiprocessing.get_context("fork").Pool(workers, _init_worker, (multiprocessing.Value("i", 0),))
+        self.cache = {}
+        self.runs = 0
+        self.failures = []
+        self.seconds = 0.0
+
+    def values(self, indices):
+        return {gene.name: gene.value(i) for gene, i in zip(GENES, indices)}
+
+    def _run(self, value_sets):
+        start = time.time()
+        done = self.pool.map(_evaluate, value_sets)
+        self.seconds += time.time() - start
+        self.runs += len(value_sets)
+        rows = []
+        for values, (figures, error) in zip(value_sets, done):
+            if figures is None:
+                self.failures.append((values, error))
+                rows.append(np.full(len(TARGETS), FAILED_MISS))
+            else:
+                rows.append(misses(figures))
+        return rows
+
+    def grid(self, population):
+        """Misses of each grid chromosome, shape (P, targets)."""
+        keys = [tuple(int(i) for i in chromosome) for chromosome in population]
+        todo = sorted({key for key in keys if key not in self.cache})
+        for key, row in zip(todo, self._run([self.values(key) for key in todo])):
+            self.cache[key] = row
+        return np.array([self.cache[key] for key in keys])
+
+    def continuous(self, points):
+        """Misses at continuous gene positions (index units; finger counts rounded), shape (P, targets)."""
+        sets = []
+        for point in points:
+            values = {}
+            for gene, x in zip(GENES, point):
+                x = float(np.clip(x, 0, gene.count - 1))
+                values[gene.name] = gene.value(round(x)) if gene.name.startswith("nf") else gene.low + x * gene.step
+            sets.append(values)
+        return np.array(self._run(sets))
+
+    def close(self):
+        self.pool.close()
+        self.pool.join()
+
+
+# ----------------------------------------------------------------------------- the search
+
+def evolve(genes, grid_misses, continuous_misses, seed=1, population=50, generations=40, patience=4,
+           growth=1.5, weight_cap=10.0, log=print):
+    """Genetic search on the grid, then Levenberg-Marquardt when the best fitness saturates.
+
+    grid_misses(list of index vectors) -> array (P, T) of misses >= 0 (0 = target met);
+    continuous_misses(list of continuous index vectors) -> array (P, T), for the LM steps.
+    Returns (best index vector, its misses, history: one dict a generation). The weights only
+    steer the search: the result is the best grid point met on the way, judged by the number of
+    targets missed, then by the plain (unweighted) sum of misses.
+    """
+    rng = np.random.default_rng(seed)
+    counts = np.array([gene.count for gene in genes])
+    n_genes = len(genes)
+    pop = np.column_stack([rng.integers(0, count, population) for count in counts])
+    pop_misses = grid_misses(pop)
+    kept = {}
+
+    def keep(chromosomes, rows):
+        for chromosome, row in zip(chromosomes, rows):
+            key = (int(np.count_nonzero(row > 0)), float(row.sum()))
+            if not kept or key < kept["key"]:
+                kept.update(key=key, chromosome=np.array(chromosome).copy(), misses=np.array(row).copy())
+
+    keep(pop, pop_misses)
+    weights = np.ones(pop_misses.shape[1])
+    history = []
+    best_seen, stalled, lm_runs = np.inf, 0, 0
+    for generation in range(generations + 1):
+        fitness = pop_misses @ weights
+        best = int(np.argmin(fitness))
+        entry = {"generation": generation, "fitness": float(fitness[best]), "misses": float(pop_misses[best].sum()),
+                 "missed": int(np.count_nonzero(pop_misses[best] > 0)), "lm": False}
+        score = pop_misses.sum(axis=1).min()  # saturation is judged unweighted: weights move
+        if score < best_seen - 1e-9:
+            best_seen, stalled = score, 0
+        else:
+            stalled += 1
+        if fitness[best] == 0:
+            history.append(entry)
+            log(_history_line(entry))
+            break
+        if stalled >= patience and continuous_misses is not None:
+            # Levenberg-Marquardt from the best chromosome on the continuous gene values
+            root_w = np.sqrt(weights)
+            scale = np.maximum(counts - 1, 1)  # a gene of one value stays put
+
+            def residual(u):
+                return continuous_misses([u * scale])[0] * root_w
+
+            def jacobian(u):
+                step = np.maximum(0.5 / scale, 0.01)
+                points = [u * scale]
+                for g in range(n_genes):
+                    moved = u.copy()
+                    moved[g] += step[g]
+                    points.append(moved * scale)
+                rows = continuous_misses(points) * root_w
+                return ((rows[1:] - rows[0]) / step[:, None]).T
+
+            u0 = pop[best] / scale
+            solution = least_squares(residual, u0, jac=jacobian, method="lm", max_nfev=30)
+            rounded = np.clip(np.round(solution.x * scale), 0, counts - 1).astype(int)
+            lm_misses = grid_misses([rounded])[0]
+            keep([rounded], [lm_misses])
+            lm_runs += 1
+            entry["lm"] = True
+            entry["lm_fitness"] = float(lm_misses @ weights)
+            worst = int(np.argmax(fitness))
+            pop[worst], pop_misses[worst] = rounded, lm_misses
+            fitness = pop_misses @ weights
+            best = int(np.argmin(fitness))
+            best_seen, stalled = min(best_seen, pop_misses.sum(axis=1).min()), 0
+        history.append(entry)
+        log(_history_line(entry))
+        if generation == generations:
+            break
+        # weights grow on the targets that the best chromosome still misses, and fall back when met
+        missed = pop_misses[best] > 0
+        weights = np.where(missed, np.minimum(weights * growth, weight_cap), 1.0)
+        fitness = pop_misses @ weights
+        best = int(np.argmin(fitness))
+        # next generation: the best kept, the rest from tournaments of two, uniform crossover, mutation
+        children = [pop[best].copy()]
+        while len(children) < population:
+            a, b = (min(rng.integers(0, population, 2), key=lambda i: fitness[i]) for _ in range(2))
+            take = rng.random(n_genes) < 0.5
+            child = np.where(take, pop[a], pop[b])
+            mutate = rng.random(n_genes) < 1.0 / n_genes
+            child[mutate] = [rng.integers(0, counts[g]) for g in np.nonzero(mutate)[0]]
+            children.append(child)
+        pop = np.array(children)
+        pop_misses = grid_misses(pop)
+        keep(pop, pop_misses)
+    return kept["chromosome"], kept["misses"], history
+
+
+def _history_line(entry):
+    line = f"generation {entry['generation']:3d}  fitness {entry['fitness']:10.4f}  misses {entry['misses']:9.4f}  " \
+           f"targets missed {entry['missed']}"
+    if entry["lm"]:
+        line += f"  (LM, rounded onto the grid: {entry['lm_fitness']:.4f})"
+    return line
+
+
+# ----------------------------------------------------------------------------- output
+
+def _fmt(gene, value):
+    if gene.unit == "H":
+        return f"{value * 1e9:.3f} nH"
+    if gene.unit == "F":
+        return f"{value * 1e12:.3f} pF"
+    if gene.unit == "ohm":
+        return f"{value:.0f} ohm"
+    return f"{int(value)} {gene.unit}"
+
+
+def write_core(values, note):
+    CORE.write_text(core_text(values, note))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m alfselfcal.sizer", description=__doc__.splitlines()[0])
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--population", type=int, default=50)
+    parser.add_argument("--generations", type=int, default=40)
+    parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--no-write", action="store_true", help="leave ip/lna_core.sp and runs/size.md alone")
+    args = parser.parse_args(argv)
+    if not 1 <= args.workers <= 4:
+        parser.error("1 to 4 workers")
+    command = " ".join(["python -m alfselfcal.sizer", *(argv if argv is not None else sys.argv[1:])])
+    started = datetime.datetime.now(datetime.timezone.utc)
+    start = time.time()
+    cost = CoreCost(args.workers)
+    lines = []
+
+    def log(line):
+        print(line, flush=True)
+        lines.append(line)
+
+    try:
+        best, best_misses, history = evolve(GENES, cost.grid, cost.continuous, seed=args.seed,
+                                            population=args.population, generations=args.generations, log=log)
+        values = cost.values(best)
+        final = simulate(values, RUNS / "final", codes=(10, 0, 31, 9, 11))
+    finally:
+        cost.close()
+    elapsed = time.time() - start
+    slope = (final["s21_c11"] - final["s21_c9"]) / 2
+    missed = [name for (name, _), miss in zip(TARGETS, best_misses) if miss > 0]
+    figures = [
+        ("S21 at 2.14 GHz, codes 0 / 10 / 31", f"{final['s21_c0']:.2f} / {final['s21_c10']:.2f} / {final['s21_c31']:.2f} dB"),
+        ("S21 over 2.11 / 2.14 / 2.17 GHz, code 10", " / ".join(f"{x:.2f}" for x in final["s21_band"]) + " dB"),
+        ("dS21/dcode near code 10 ((S21(11) - S21(9))/2)", f"{slope:.3f} dB"),
+        ("S11 max over the band, code 10", f"{final['s11_max']:.2f} dB"),
+        ("NF at 2.14 GHz, code 10 (source at 290 K)", f"{final['nf']:.2f} dB"),
+        ("K min, 0.1-10 GHz, codes 0/10/31", f"{final['k_min']:.2f} (code {final['k_min_at'][0]}, {final['k_min_at'][1] / 1e9:.2f} GHz)"),
+        ("max of abs(Delta), 0.1-10 GHz, codes 0/10/31", f"{final['delta_max']:.3f} (code {final['delta_max_at'][0]}, {final['delta_max_at'][1] / 1e9:.2f} GHz)"),
+        ("core current (M1 drain), code 10", f"{final['i_core'] * 1e3:.2f} mA"),
+        ("M1 gm/Id, code 10", f"{final['gm_id']:.2f} /V"),
+        ("M1 Vds - Vdsat, code 10", f"{final['vds_margin'] * 1e3:.0f} mV (Vds {final['vds1']:.3f} V, Vdsat {final['vdsat1']:.3f} V)"),
+        ("M1 Vds - Vdsat, slow_cold (1.08 V, -40 C), code 31", f"{final['vds_margin_sc31'] * 1e3:.0f} mV "
+         f"(Vds {final['vds1_sc31']:.3f} V, Vdsat {final['vdsat1_sc31']:.3f} V)"),
+        ("loaded tank Q (|Z| at ld, f0/BW)", f"{final['tank_q']:.2f} at {final['tank_f0'] / 1e9:.2f} GHz"),
+        ("targets missed", ", ".join(missed) if missed else "none"),
+        ("evaluations (ngspice runs), failed", f"{cost.runs}, {len(cost.failures)}"),
+        ("time per evaluation (wall, per worker)", f"{cost.seconds * args.workers / max(cost.runs, 1):.2f} s"),
+        ("whole run", f"{elapsed:.0f} s on {args.workers} workers"),
+    ]
+    log("")
+    log("chosen values:")
+    for gene in GENES:
+        log(f"  {gene.name:5s} {_fmt(gene, values[gene.name])}")
+    log("figures (typical, 1.2 V, 27 C; schematic with pad, ESD and detector loads):")
+    for name, text in figures:
+        log(f"  {name}: {text}")
+    for values_failed, error in cost.failures[:5]:
+        log(f"  failed deck: {error}")
+    if args.no_write:
+        return 0
+    note = (f"generated by `{command}` (seed {args.seed}, {started:%Y-%m-%d %H:%M} UTC); record in runs/size.md")
+    write_core(values, note)
+    RECORD.parent.mkdir(exist_ok=True)
+    record = [
+        "# Sizer run: lna_core", "",
+        f"Command: `{command}`  ", f"Seed: {args.seed}; population {args.population}; at most {args.generations} "
+        f"generations; {args.workers} workers  ", f"Date: {started:%Y-%m-%d %H:%M} UTC  ",
+        "Deck: alfselfcal/decks/core_size.sp at typical (tt, 1.2 V, 27 C), schematic, with pads (80 fF), "
+        "2 kV ESD diodes and the detector load (cap_cmim 150 fF) at rfout.", "",
+        "## Fitness history", "", "```", *[_history_line(entry) for entry in history], "```", "",
+        "## Chosen values (written into ip/lna_core.sp)", "",
+        "| gene | value | grid |", "|---|---|---|",
+        *[f"| {g.name} | {_fmt(g, values[g.name])} | {_fmt(g, g.low)} to {_fmt(g, g.high)}, step {g.step:g} |"
+          for g in GENES], "",
+        "## Figures of the chosen core", "", "| figure | value |", "|---|---|",
+        *[f"| {name} | {text} |" for name, text in figures], "",
+    ]
+    RECORD.write_text("\n".join(record))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

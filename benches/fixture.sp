@@ -1,0 +1,47 @@
+* The whole IP as every calibrating bench drives it (included by cal, sparam, noise, iip3).
+* Supply {vdd} from the corner, through 0.1 ohm of package; a 20 MHz clock and rst_n from
+* 50 ohm sources with 0.5 ns edges; the RF tone from port 1 (50 ohm, -25 dBm available at
+* 2.14 GHz, 0.0356 V open-circuit amplitude; from t_two on, two tones of a_two each at 2.13 and
+* 2.15 GHz instead: only the iip3 bench sets t_two within its run); rfout into port 2 (50 ohm,
+* noiseless in .noise, as ngspice's port is); iref PTAT, 10 uA at
+* 27 C (the chip's bias generator's law, 10 uA x T/300.15 K, one formula at every corner);
+* vdb and vthr through 1 kohm. Reset is held for t_rel = 210 ns after supply and tone are up
+* (review R2); the logic runs inside this one transient (review R1).
+.include ../ip/alfselfcal.sp
+
+.param t_rel=210n
+.param a_rf=0.03557 t_two=1 a_two=0.02
+.param code_mode=0 code_set=16
+* Detector levels: vdb biases the PMOS followers' gates. The threshold vthr - vdb is one
+* value at every corner, derived once at typical (review R9; benches/blocks/det_thr.sp,
+* runs/det_thr.md): det = ref, decided by the latch, at an 80.05 mV tone at rfout, which is
+* S21 = 13 dB plus half a gain step (13.065 dB) at -25 dBm into 50 ohm. It is negative
+* because a PMOS follower's det falls as the amplitude rises (ip/peak_det.sp).
+.param vdb=0.25 vthr_off=-0.03295
+.param vthr={vdb+vthr_off}
+
+Vsup vsup 0 {vdd}
+Rpkg vsup vdd 0.1
+Vrf rfin rf_wave dc 0 ac 1 portnum 1 z0 50
+Brf rf_wave 0 V = (time < t_two) * a_rf * sin(2*pi*2.14e9*time) + (time >= t_two) * a_two * (sin(2*pi*2.13e9*time) + sin(2*pi*2.15e9*time))
+Vload rfout 0 dc 0 ac 0 portnum 2 z0 50
+Vclk clk_s 0 pulse(0 {vdd} 12.5n 0.5n 0.5n 24.5n 50n)
+Rclk clk_s clk 50
+Vrst rst_s 0 pwl(0 0 {t_rel} 0 {t_rel+0.5n} {vdd})
+Rrst rst_s rst_n 50
+* Manual code (the logic's force mode), off in the sign-off benches: with force_en=1 the code
+* is force_a until t_force, then force_b (used by the code-step run of review R3).
+.param force_en=0 force_a=16 force_b=16 t_force=1
+.func fbit(n, i) {floor(n/2^i) - 2*floor(n/2^(i+1))}
+Vfen fen 0 {force_en*vdd}
+Vf4 f4 0 pwl(0 {vdd*fbit(force_a,4)} {t_force} {vdd*fbit(force_a,4)} {t_force+0.5n} {vdd*fbit(force_b,4)})
+Vf3 f3 0 pwl(0 {vdd*fbit(force_a,3)} {t_force} {vdd*fbit(force_a,3)} {t_force+0.5n} {vdd*fbit(force_b,3)})
+Vf2 f2 0 pwl(0 {vdd*fbit(force_a,2)} {t_force} {vdd*fbit(force_a,2)} {t_force+0.5n} {vdd*fbit(force_b,2)})
+Vf1 f1 0 pwl(0 {vdd*fbit(force_a,1)} {t_force} {vdd*fbit(force_a,1)} {t_force+0.5n} {vdd*fbit(force_b,1)})
+Vf0 f0 0 pwl(0 {vdd*fbit(force_a,0)} {t_force} {vdd*fbit(force_a,0)} {t_force+0.5n} {vdd*fbit(force_b,0)})
+Biref vdd iref I = 10u*(temper+273.15)/300.15
+Vdb vdb_s 0 {vdb}
+Rdb vdb_s vdb 1k
+Vthr vthr_s 0 {vthr}
+Rthr vthr_s vthr 1k
+Xtop rfin rfout clk rst_n fen f4 f3 f2 f1 f0 done iref vdb vthr vdd 0 alfselfcal

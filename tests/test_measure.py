@@ -1,0 +1,125 @@
+"""Known-answer cases for the benches' own measurements (alfselfcal.measure)."""
+
+import math
+
+import numpy as np
+import pytest
+
+from alfselfcal import measure
+from alfselfcal.measure import MeasureError
+
+CASES = "tests/cases/"
+
+
+def two_tone(a_fund, a_low, a_high, f1=2.13e9, f2=2.15e9, span=100e-9, step=2e-12, a_fund2=None):
+    t = np.arange(0, span + step / 2, step)
+    low, high = 2 * f1 - f2, 2 * f2 - f1
+    v = (a_fund * np.cos(2 * np.pi * f1 * t) + (a_fund2 or a_fund) * np.sin(2 * np.pi * f2 * t)
+         + a_low * np.cos(2 * np.pi * low * t + 0.3) + a_high * np.cos(2 * np.pi * high * t - 1.1))
+    return t, v
+
+
+def test_iip3_known_answer():
+    # Output tones of 0.1 V peak (-10 dBm in 50 ohm), IM3 of 1 mV (-50 dBm): 40 dB down, so
+    # IIP3 = Pin + 20 dB. At -30 dBm a tone that is -10 dBm.
+    t, v = two_tone(0.1, 1e-3, 1e-3)
+    worst, low, high = measure.iip3_two_tone(t, v, 2.13e9, 2.15e9, -30.0, 0.0, 100e-9)
+    assert worst == pytest.approx(-10.0, abs=0.05)
+    assert low == pytest.approx(-10.0, abs=0.05) and high == pytest.approx(-10.0, abs=0.05)
+
+
+def test_iip3_catches_a_factor_of_two():
+    # IM3 twice as large: 6 dB more, so IIP3 3 dB lower; a fundamental twice as large: 3 dB higher.
+    t, v = two_tone(0.1, 2e-3, 2e-3)
+    assert measure.iip3_two_tone(t, v, 2.13e9, 2.15e9, -30.0, 0.0, 100e-9)[0] == pytest.approx(-13.01, abs=0.05)
+    t, v = two_tone(0.2, 1e-3, 1e-3)
+    assert measure.iip3_two_tone(t, v, 2.13e9, 2.15e9, -30.0, 0.0, 100e-9)[0] == pytest.approx(-6.99, abs=0.05)
+
+
+def test_iip3_worst_side_in_both_orders():
+    t, v = two_tone(0.1, 1e-3, 4e-3)   # the upper IM3 is 12 dB higher: that side is 6 dB worse
+    worst, low, high = measure.iip3_two_tone(t, v, 2.13e9, 2.15e9, -30.0, 0.0, 100e-9)
+    assert (low, high) == (pytest.approx(-10.0, abs=0.05), pytest.approx(-16.02, abs=0.05)) and worst == high
+    t, v = two_tone(0.1, 4e-3, 1e-3)
+    worst, low, high = measure.iip3_two_tone(t, v, 2.13e9, 2.15e9, -30.0, 0.0, 100e-9)
+    assert (low, high) == (pytest.approx(-16.02, abs=0.05), pytest.approx(-10.0, abs=0.05)) and worst == low
+
+
+def test_iip3_fails_on_garbled_input():
+    t, v = two_tone(0.1, 1e-3, 1e-3)
+    with pytest.raises(MeasureError):        # a window that isn't a whole number of periods
+        measure.iip3_two_tone(t, v, 2.13e9, 2.15e9, -30.0, 0.0, 99.7e-9)
+    with pytest.raises(MeasureError):        # no IM3 at all: no finite IIP3
+        measure.iip3_two_tone(t, two_tone(0.1, 0, 0)[1] * 0, 2.13e9, 2.15e9, -30.0, 0.0, 100e-9)
+    with pytest.raises(MeasureError):        # a window past the run's end
+        measure.iip3_two_tone(t, v, 2.13e9, 2.15e9, -30.0, 50e-9, 150e-9)
+
+
+def test_code_read_back():
+    assert measure.code_from_levels([1.2, 0, 0, 0, 1.19], 1.2) == 17
+    assert measure.code_from_levels([0, 0, 0, 0, 1.2], 1.2) == 1       # MSB first: not 16
+    assert measure.code_from_levels([1.08, 1.08, 1.08, 1.08, 1.08], 1.08) == 31
+    assert measure.code_from_levels([0.01, 0, 0, 0, 0], 1.32) == 0
+
+
+def test_code_read_back_fails_on_undecided_or_garbled_levels():
+    for levels in ([1.2, 0.6, 0, 0, 0], [1.2, 0, 0, 0], [math.nan, 0, 0, 0, 0]):
+        with pytest.raises(MeasureError):
+            measure.code_from_levels(levels, 1.2)
+
+
+def test_read_wrdata_blocks_and_complex():
+    blocks = measure.read_wrdata(CASES + "wrdata_two_blocks.txt")
+    assert len(blocks) == 2
+    assert measure.complex_column(blocks[0], "S_2_1")[0] == 3 - 4j
+    assert abs(measure.complex_column(blocks[1], "s_2_1")[0]) == 1
+
+
+def test_read_wrdata_fails_on_garbled_and_missing_files():
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES + "wrdata_garbled.txt")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(CASES + "no_such_file.txt")
+
+
+def test_first_rise_and_average():
+    t = np.linspace(0, 100e-9, 1001)
+    done = np.where(t > 40e-9, 1.2, 0.0)
+    assert measure.first_rise(t, done, 0.6, after=10e-9) == pytest.approx(40.05e-9, abs=0.1e-9)
+    with pytest.raises(MeasureError):
+        measure.first_rise(t, done, 0.6, after=50e-9)
+    assert measure.average(t, 2 * t / 100e-9, 0, 100e-9) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.average(t, t, 50e-9, 150e-9)
+
+
+def decisions(margins, bits, vdd=1.2):
+    """A strobe falling at 25, 75, 125 ns ...; the margin before each edge, the bit after it."""
+    t = np.arange(0, 50e-9 * len(margins) + 1e-12, 0.1e-9)
+    strobe = np.where((t % 50e-9) < 25e-9, vdd, 0.0)
+    margin = np.zeros_like(t)
+    bit = np.zeros_like(t)
+    for k, (m, b) in enumerate(zip(margins, bits)):
+        window = (t >= k * 50e-9) & (t < (k + 1) * 50e-9)
+        margin[window] = m
+        bit[window & (t >= k * 50e-9 + 25e-9)] = b * vdd
+        if k + 1 < len(margins):
+            bit[(t >= (k + 1) * 50e-9) & (t < (k + 1) * 50e-9 + 25e-9)] = b * vdd
+    return t, strobe, margin, bit
+
+
+def test_decision_errors_known_answer():
+    t, strobe, margin, bit = decisions([5e-3, -5e-3, 1e-3, -3e-3], [1, 0, 0, 1])
+    errors, count, smallest = measure.decision_errors(t, strobe, margin, bit, 1.2, after=0)
+    assert (errors, count) == (1, 4)     # the last: -3 mV decided 1; the third is within 2 mV
+    assert smallest == pytest.approx(1e-3)
+    t, strobe, margin, bit = decisions([5e-3, -5e-3], [0, 1])   # both wrong, the other way round
+    assert measure.decision_errors(t, strobe, margin, bit, 1.2, after=0)[0] == 2
+
+
+def test_decision_errors_fail_without_a_strobe_or_with_an_undecided_bit():
+    t, strobe, margin, bit = decisions([5e-3, -5e-3], [1, 0])
+    with pytest.raises(MeasureError):
+        measure.decision_errors(t, strobe * 0, margin, bit, 1.2, after=0)
+    with pytest.raises(MeasureError):
+        measure.decision_errors(t, strobe, margin, bit * 0 + 0.6, 1.2, after=0)
