@@ -13,10 +13,11 @@ wrongly shaped input; nothing here ever returns 0 for a value it could not read.
 """
 
 import re
-from pathlib import Path
 
 import numpy as np
 import skrf
+
+from . import measure
 
 K_BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -32,30 +33,19 @@ def _finite(array, what):
 
 
 def read_wrdata(path):
-    """(names, table) of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+    """(names, table) of an ngspice wrdata file of one sweep, written with wr_singlescale and
+    wr_vecnames (parsed by alfselfcal.measure.read_wrdata).
 
     Complex vectors take two columns (real, imaginary) under a repeated name. Raises on a
-    missing file, no header, a short or non-numeric row, NaN, or no data.
+    missing file, no header, a short or non-numeric row, NaN, more than one sweep, or no data.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: missing")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ValueError(f"{path}: no data")
-    names = lines[0].split()
-    if not names or names[0] != "frequency":
+    blocks = measure.read_wrdata(path)
+    if len(blocks) != 1:
+        raise ValueError(f"{path}: {len(blocks)} sweeps, expected one")
+    names = [name.removesuffix(".imag") for name in blocks[0]]
+    if names[0] != "frequency":
         raise ValueError(f"{path}: no 'frequency' header")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise ValueError(f"{path}:{number}: {len(fields)} columns, header has {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError as error:
-            raise ValueError(f"{path}:{number}: not a number") from error
-    table = _finite(np.array(rows), str(path))
+    table = _finite(np.column_stack(list(blocks[0].values())), str(path))
     return names, table
 
 

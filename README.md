@@ -38,7 +38,39 @@ built stands in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from one whole `signoff run signoff/alfselfcal.toml` on this
+machine (2026-12-24, 16 min 50 s on 8 cores; runs/r12-ci-time.md), on schematic
+transistors with estimated wire loads at the five corners (tt 1.2 V 27 C; ss 1.08 V -40
+and 125 C; ff 1.32 V -40 and 125 C), the calibrated code being the one that the circuit
+chose in each bench's own calibration transient. Nothing is extracted yet. In that run only
+the rows whose parts are not built yet failed (model, logic bench and flow, layout rules);
+they stand in signoff/pending, so the run ends SIGNOFF OPEN, not PASS.
+
+| row | limit | typical | worst over corners (where) | status |
+|---|---|---|---|---|
+| S21 lowest in band, calibrated | >= 11.5 dB | 12.66 dB | 12.24 dB (slow_cold) | met |
+| S21 highest in band, calibrated | <= 14.5 dB | 13.05 dB | 13.05 dB (typical) | met |
+| S11 worst in band | <= -8 dB | -13.45 dB | -8.55 dB (fast_hot) | met |
+| NF at 2.14 GHz (.noise, source at 290 K) | <= 4.5 dB | 2.81 dB | 3.58 dB (fast_hot) | met |
+| IIP3, two tones 2.13/2.15 GHz after done | >= -12 dBm | -2.37 dBm | -3.78 dBm (fast_cold) | met |
+| Rollett K, 0.1-10 GHz, codes 0, 31, calibrated | > 1 | 10.93 | 7.99 (fast_hot) | met |
+| abs(Delta), same | < 1 | 0.958 | 0.961 (fast_cold) | met |
+| calibration time after release | <= 500 ns | 303.1 ns | 303.3 ns (slow_cold) | met |
+| calibrated code against the sweep's best | <= 6 LSB | 1 LSB | 5 LSB (slow_cold, slow_hot) | met |
+| same, 10 mismatch samples at typical | <= 6 LSB, <= 500 ns | 0-2 LSB, 303.1 ns | 2 LSB (sample 8) | met |
+| power after calibration, 1.2 V 27 C | <= 13 mW | 7.52 mW | (typical only) | met |
+| offset sigma, 30 samples at typical | <= 0.7 mV | 0.510 mV | (typical only) | met |
+| function: band-centre S21 at the chosen code | 11.5-14.5 dB | 12.87 dB | 12.55 dB (slow_cold) | met |
+| decision errors (project row, R11) | 0 | 0 | 0 | met |
+| offset trip point with no RF (project row, R11) | -24 to -8 mV | -14.51 mV | -11.09 mV (slow_cold) | met |
+| offset sigma, 10 samples at each corner (project row) | <= 0.7 mV | 0.510 mV | 0.691 mV (fast_hot) | met |
+| model, logic bench and flow, layout rules | | | | not built (pending) |
+| stretch: S11 <= -10 dB | | -13.45 dB | -8.55 dB (fast_hot) | missed (gates nothing) |
+| stretch: NF <= 3.0 dB at typical | | 2.81 dB | | met |
+| stretch: gain step near the chosen code | | 0.150 dB | 0.038-0.218 dB | printed |
+
+Budgets and review runs still open (R4, R5, R6, R7, R8 and the second review's case 1) are
+listed with their figures in signoff/pending and docs/review.md.
 
 ## Set-up on a fresh machine
 

@@ -20,6 +20,6 @@ estimated wire loads; nothing is drawn or extracted yet.
 | R9 | the SAR keeps the floor code | the threshold sits half a step high (13.065 dB: runs/det_thr.md, written in benches/fixture.sp); tests/logic/tb_sar_fsm.sv lands on the floor code for all 32 thresholds (make rtl-check) | covered; the self-checking logic bench around the model is a later part (pending) |
 | R10 | the latch's 20 MHz strobe lands on the IM3 bins | strobe_en stops the latch's clock after done (lclk = clk OR NOT strobe_en); the iip3 bench switches to two tones at 580 ns and its post fails if done came later | covered |
 | R11 | a dead comparator passes calibration near a rail | project rows: cal.decision_errors = 0 at every corner, offset.trip_mv within -24..-8 mV at every corner (signoff/alfselfcal.toml); tests/test_measure.py counts errors in both directions | row covered; the planted stuck comparator is a later part (pending) |
-| R12 | CI time | runs/r12-ci-time.md: one calibration transient's time at typical, and CI's whole time | see the run |
+| R12 | CI time | runs/r12-ci-time.md: one calibration transient at typical takes 122 s on one core (against 3 minutes), and CI's whole time | met for the transient; CI's time recorded |
 | S1 | calibration error budget exceeds 6 LSB once offset is counted at slow corners | project row offset_sigma_corners: the offset bench's sigma over 10 samples at every corner (signoff/alfselfcal.toml); the detector moves 0.53 mV a step (runs/det_thr.md), so 3 sigma of 0.51 mV is ~2.9 LSB against the plan's 1.8 LSB | **open**: the budget is exceeded (signoff/pending) |
 | S2 | the bias replica needs a loop with no stability check | the plain diode is kept (no loop, so no stability or start-up row); its drain-voltage ratio error is measured: runs/blocks/bias_dac_ratio_*.txt, I(M1)/Idac/25 from 0.888 to 1.081 over codes, supplies and corners, -0.31 to +0.20 dB of S21 through S21 ~ I^0.3, counted in the gain spread | covered |

@@ -1,0 +1,26 @@
+# R12: CI time
+
+The review's aim: one calibration transient <= 3 minutes on one core; CI's whole time
+recorded here.
+
+## One calibration transient at typical
+
+The cal bench's run deck as `signoff sim signoff/alfselfcal.toml cal --corner typical
+--samples 0` writes it (t_rel = 210 ns), cut after the transient (the 32-code sweep
+removed), run alone with `rusage trantime` on one thread, ngspice-45, 2026-12-24: 620 ns at
+10 ps steps, 62 209 time points, 13 saved vectors.
+
+| figure | value |
+|---|---|
+| transient analysis time | 122.3 s |
+| wall time of the ngspice process | 123.0 s |
+| the whole cal bench (transient, then 32 x .op and .sp at 2.14 GHz), wall | 134.7 s |
+
+Met: 2.0 minutes against 3. Only the nodes that the post scripts read are saved; the sweep
+is .sp at one frequency.
+
+## Whole CI
+
+| run | wall | CPU | machine |
+|---|---|---|---|
+| whole `signoff run signoff/alfselfcal.toml`, 2026-12-24, before CI | 16 min 50 s | 129 CPU-min | 8 cores |
