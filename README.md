@@ -38,13 +38,14 @@ built stands in `signoff/pending`.
 
 ## Results
 
-Every figure below is from one whole `signoff run signoff/alfselfcal.toml` on this
-machine (2026-12-24, 16 min 50 s on 8 cores; runs/r12-ci-time.md), on schematic
+Every figure below is from CI's whole `signoff run signoff/alfselfcal.toml` (`.ci/run` on
+a clean clone with an empty HOME, 2026-12-24, 10 min 9 s on 8 cores; runs/r12-ci-time.md;
+an earlier whole run the same day gave the same figures), on schematic
 transistors with estimated wire loads at the five corners (tt 1.2 V 27 C; ss 1.08 V -40
 and 125 C; ff 1.32 V -40 and 125 C), the calibrated code being the one that the circuit
 chose in each bench's own calibration transient. Nothing is extracted yet. In that run only
 the rows whose parts are not built yet failed (model, logic bench and flow, layout rules);
-they stand in signoff/pending, so the run ends SIGNOFF OPEN, not PASS.
+they stand in signoff/pending, and the run ended SIGNOFF OPEN, not PASS.
 
 | row | limit | typical | worst over corners (where) | status |
 |---|---|---|---|---|

@@ -24,3 +24,7 @@ is .sp at one frequency.
 | run | wall | CPU | machine |
 |---|---|---|---|
 | whole `signoff run signoff/alfselfcal.toml`, 2026-12-24, before CI | 16 min 50 s | 129 CPU-min | 8 cores |
+| `.ci/run` on a clean clone with an empty HOME, 2026-12-24 (venv, Icarus build, pytest, `signoff run`, pending list) | 609 s (the spec group 589 s) | not measured | 8 cores |
+
+CI's verdict in that run: SIGNOFF OPEN (exit 0); what failed stands in signoff/pending.
+Why the earlier whole run took longer was not looked into (other runs may have shared the cores).
