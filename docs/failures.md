@@ -53,7 +53,42 @@ each block. Runs named here are recorded under runs/.
     ~6 ms with ~230 PSP devices). Fix: reltol back to its default 1e-3 (2.2x fewer steps),
     the DAC's repeated unit instances written as one device of as many fingers per group
     (same area-law mismatch; 97 devices to 48), reset held 210 ns and the run cut to 620 ns.
-    A calibration bench then took 3.0 minutes (runs/r12-ci-time.md).
+    With 10 ps steps a calibration bench now takes 2.2 minutes, its transient 122 s on one
+    core (runs/r12-ci-time.md).
 15. **A sixth strobe at done.** lclk = clk AND strobe_en gave a 0.7 ns pulse when strobe_en
     fell just after the rising edge that brings done. Fix: lclk = clk OR NOT strobe_en (the
     kit's sg13g2_nand2b_1): disabled, the latch's clock is held high.
+
+## Detector, preamplifier and latch (peak_det, preamp, sa_latch)
+
+16. **The replica at twice the detector's current density over-corrected the temperature
+    law.** With the architecture's ratio 2, the trip amplitude moved +0.57 dB at -40 C and
+    below -3 dB at 125 C (runs/det_trip.md): this detector's conversion X(80 mV) falls with
+    temperature (23.0, 18.4, 14.0 mV at -40, 27, 125 C) more slowly than n*kT/q*ln 2 rises.
+    Fix: density ratio 1.375 (11 replica units over 4 copies against 2), fitted to the
+    measured X(T): -0.263 and -0.198 dB. Still 0.013 dB over the 0.25 dB budget at -40 C
+    (open, signoff/pending r4_trip_temperature).
+17. **The detector moves 0.53 mV a code step, not ~1.3 mV** (runs/det_thr.md). Cause: at
+    73 mV on the follower's gate its law gives dX/dA ~0.6, and the hold node's ripple and
+    the preamp's input charge take more. Fix: not found yet; the offset then counts ~2.9 to
+    3.9 LSB against the plan's 1.8 (open, signoff/pending s1_offset_budget).
+18. **The latch's set-reset stage read -5.4 mV with no mismatch.** Kit inverters into a NAND
+    stage: the NAND inputs' load depends on the stored state (runs/det_latch.md). Fix:
+    low-threshold inverters into a NOR set-reset stage (-0.0006 mV with no mismatch).
+19. **Small regenerative pairs.** At 4 um2 each the latch alone read 3.7 mV sigma
+    (4 seeds): their offset divides only by gm1/gm3 ~2-3. Fix: 16 um2 each.
+20. **Kickback from a large input pair.** At 40 um2 each the latch's gate charge kicked
+    the preamp's outputs by ~300 mV a strobe, which reached det through the preamp's Cgd
+    and moved the chain's trip by -0.68 mV. Fix: 20 um2 each (-0.38 mV), below the
+    architecture's 30 um2; the latch alone then reads 2.1 mV rms (6 seeds) against its
+    1.2 mV budget (open, signoff/pending r8_latch_alone); the whole chain meets its offset
+    row (0.510 mV, CI's `signoff run`).
+
+## Core against the detector's load
+
+21. **The core was sized with 150 fF of detector load at rfout; the detector presents
+    483 fF** (runs/det_cin.md, runs/size.md). S21 at code 10 fell from the sizer's
+    13.25 dB to 12.54 dB at typical, and at slow_cold and slow_hot it lies outside
+    13 +- 1.4 dB (10.65 and 11.37 dB: runs/r6-nominal-code.md). Fix: not made yet; the
+    sizer is to be rerun with the measured load (open, signoff/pending r6_nominal_spread).
+    The binding rows hold after calibration.
