@@ -112,12 +112,13 @@ XI4P bn4 b4  vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2
 XJ4N bp4 bn4 vss vss sg13_lv_nmos w=2u   l=0.13u ng=2
 XJ4P bp4 bn4 vdd vdd sg13_lv_pmos w=4u   l=0.13u ng=2
 
-* --- the replica diode: fixed by the core (2 um x 0.13 um fingers, as M1)
-XMD vb vb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+* --- the replica diode: M1's 2 um x 0.13 um finger, four of them, so that M1 and the diode run
+* --- at half the first cut's density and vb leaves the unit sources their headroom at slow_hot
+XMD vb vb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 * --- the dump: the same diode takes the units steered away, so a unit's drain moves only
 * --- between vb and a node at a similar level (~50 mV apart near mid-code, not ~0.3 V as
 * --- into vss): the Cgd kick into vgp, which recovers with tau = C(vgp)/gm, shrinks with it
-XMDD dump dump vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+XMDD dump dump vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * --- estimated wire loads (~0.1 fF/um): vgp runs along the 41-unit array (~300 um),
 * --- vb and the group drains along the switch row (~100-200 um)

@@ -7,7 +7,7 @@ $core
 * (the bias_dac's w=4u l=0.13u ng=2 diode), whose gate drives vb
 Vdd vdd 0 {vdd}
 Idac vdd vb dc {10u*(10+10)}
-XMd vb vb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2
+XMd vb vb 0 0 sg13_lv_nmos w=8u l=0.13u ng=4
 * coils outside the cell
 XLg lg1 lg2 coil l=$lg
 XLs ls 0 coil l=$ls
