@@ -104,16 +104,17 @@ def falling_edges(t, v, level):
     return t[k] + (level - v[k]) * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
 
 
-def decision_errors(t, strobe, margin_v, decision, vdd, after, settle=5e-9, limit=2e-3, window=2e-9):
-    """Decisions whose bit disagrees with the sign of the margin beyond 2 mV (review R11).
+RIPPLE_HZ = 2.14e9   # the calibration tone: the hold nodes ripple at it
 
-    strobe: the latch's clock, which decides on its falling edge. margin_v: the signed
-    input that should decide, positive when the amplitude is above the threshold (det - ref
-    taken with the detector's sign). decision: the latch's held output q (1: above). The
-    margin is the average over the window before each edge (2 ns: whole periods of the
-    2.14 GHz ripple on the hold node, which the preamp's pole also removes); the bit is read
-    settle seconds after the edge. Returns (errors, decisions, smallest |margin|). No
-    decision at all raises.
+
+def decision_errors(t, strobe, margin_v, decision, vdd, after, settle=15e-9, limit=0.5e-3,
+                    window=5 / RIPPLE_HZ):
+    """Decisions whose bit disagrees with the sign of the margin beyond 0.5 mV (review R11, P4).
+
+    The margin (det - ref with the detector's sign, positive above the threshold) is averaged
+    over whole periods of the tone before each falling edge of the strobe; the held bit is read
+    settle seconds after the edge, since the latch may take up to 15 ns at slow_hot. Returns
+    (errors, decisions, smallest |margin|); no decision at all, or an undecided bit, raises.
     """
     t = np.asarray(t, float)
     edges = [edge for edge in falling_edges(t, strobe, vdd / 2) if edge > after]

@@ -1,24 +1,12 @@
-"""Sizer of lna_core: a simulation-based evolutionary search, then Levenberg-Marquardt.
-
-The method follows Y. Li, "A simulation-based evolutionary approach to LNA circuit design
-optimization", Applied Mathematics and Computation 209 (2009), Section 2: genes in discrete
-steps between bounds (Section 2.1.1), a fitness that is a weighted sum of misses whose weights
-grow while a target stays missed (2.1.2), tournaments of two (2.1.3), uniform crossover
-(2.1.4), per-gene mutation (2.1.5), and Levenberg-Marquardt on the continuous values once the
-evolution saturates (2.2), here scipy.optimize.least_squares(method='lm'), rounded back onto
-the grid and handed back to the population.
-
-Each evaluation runs alfselfcal/decks/core_size.sp at typical: lna_core with its coils, the
-pads (cparasitic 80 fF), the 2 kV ESD diodes and the detector load (cap_cmim 150 fF) at rfin
-and rfout, biased by a bench current source 10 uA*(10+code) into the bias diode. One deck gives
-the operating point, NF (.noise at 2.14 GHz), the loaded tank's |Z| (.ac), and .sp in the band
-and 0.1-10 GHz at codes 10, 0 and 31. Up to 4 workers, one ngspice process and run folder
-(build/size/wN) each, one thread each.
+# ---------------------------------------------------------------------------------------
+# sizer.py  evolutionary sizer of lna_core, then Levenberg-Marquardt
+# ---------------------------------------------------------------------------------------
+"""Sizer of lna_core.
 
     python -m alfselfcal.sizer [--seed 1] [--population 50] [--generations 40] [--workers 4]
 
-prints the chosen values, the fitness history, S21 at codes 0, 10, 31 and dS21/dcode near
-code 10, writes the chosen values into ip/lna_core.sp and the record runs/size.md.
+The method follows Y. Li, "A simulation-based evolutionary approach to LNA circuit design
+optimization", Applied Mathematics and Computation 209 (2009), Section 2.
 """
 
 import argparse
@@ -40,6 +28,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CORE = ROOT / "ip/lna_core.sp"
 COIL = ROOT / "ip/coil.sp"
 DECK = ROOT / "alfselfcal/decks/core_size.sp"
+DECAP = ROOT / "ip/decap.sp"
+DETECTOR = ROOT / "ip/peak_det.sp"
 RUNS = ROOT / "build/size"
 RECORD = ROOT / "runs/size.md"
 
@@ -64,11 +54,11 @@ class Gene:
         return int(np.clip(round((value - self.low) / self.step), 0, self.count - 1))
 
 
-# The core's genes. nf1 also sets the core current: I_core = nf1/2 * Idac (bias law), so
-# 100 uA a finger at code 10; 60 fingers is the 6 mA budget.
+# The core's genes. nf1 also sets the core current: I_core = nf1/4 * Idac (bias law: the
+# replica diode is four of M1's fingers), 50 uA a finger at code 10 and 27 C.
 GENES = [
-    Gene("nf1", 20, 60, 2, "fingers"),
-    Gene("nf2", 10, 300, 2, "fingers"),
+    Gene("nf1", 60, 140, 4, "fingers"),
+    Gene("nf2", 10, 120, 2, "fingers"),
     Gene("lg", 1e-9, 30e-9, 0.25e-9, "H"),
     Gene("ls", 0.1e-9, 3e-9, 0.05e-9, "H"),
     Gene("ld", 0.5e-9, 12e-9, 0.1e-9, "H"),
@@ -79,21 +69,29 @@ GENES = [
     Gene("cex", 0.05e-12, 1.5e-12, 0.05e-12, "F"),
 ]
 
-# Targets at typical, code 10 unless stated: (name, miss as a function of the figures, in units
-# of a tolerance, 0 when met).
+# Corners other than typical at which each evaluation takes S21 at codes 3, 10 and 22 and S11 at
+# code 10. The best code must lie within 3 to 22 at every corner (the architecture's gain range),
+# with a margin for what extraction and the detector move.
+SPREAD_CORNERS = ("slow_cold", "slow_hot", "fast_cold", "fast_hot")
+RANGE_CODES = (3, 22)
+RANGE_MARGIN_DB = 0.15
+
 TARGETS = [
-    ("s21", lambda f: max(0.0, abs(f["s21_c10"] - 13.0) - 0.3) / 0.3),
+    ("range_low", lambda f: max(0.0, f["s21_c3_max"] - (13.0 - RANGE_MARGIN_DB)) / 0.2),
+    ("range_high", lambda f: max(0.0, (13.0 + RANGE_MARGIN_DB) - f["s21_c22_min"]) / 0.2),
     ("flat", lambda f: max(0.0, f["ripple"] - 0.4) / 0.2),
     ("s11", lambda f: max(0.0, f["s11_max"] + 12.0) / 2.0),
+    ("s11_corners", lambda f: max(0.0, f["s11_max_corners"] + 10.0) / 1.0),
     ("nf", lambda f: max(0.0, f["nf"] - 2.8) / 0.3),
     ("k", lambda f: max(0.0, 1.2 - f["k_min"]) / 0.2),
     ("delta", lambda f: max(0.0, f["delta_max"] - 0.9) / 0.05),
-    ("gm_id", lambda f: max(0.0, f["gm_id"] - 12.0) / 1.0),
+    ("gm_id", lambda f: max(0.0, f["gm_id"] - GM_ID_MAX) / 1.0),
     ("current", lambda f: max(0.0, f["i_core"] - 6e-3) / 0.5e-3),
     ("tank_q", lambda f: max(0.0, f["tank_q"] - 4.0) / 0.5),
     # M1's Vds - Vdsat >= 100 mV at typical code 10 and at slow_cold code 31 (Budgets: DC levels)
     ("vds_margin", lambda f: max(0.0, 0.1 - min(f["vds_margin"], f["vds_margin_sc31"])) / 0.05),
 ]
+GM_ID_MAX = 15.0   # linearity proxy: the sizer sees no transient
 FAILED_MISS = 20.0  # each target's miss for a deck that failed (counted and printed)
 
 
@@ -115,32 +113,70 @@ def core_text(values, note=None):
     return text[:found.start(2)] + block + text[found.end(2):]
 
 
-def deck_text(values, codes=(10, 0, 31), corner="typical", cpad=80e-15, cdet=150e-15):
-    core = core_text(values)
-    return Template(DECK.read_text()).substitute(
-        header=kit.header(corner), coil=COIL, core=core, lg=f"{values['lg']:.5g}", ls=f"{values['ls']:.5g}",
-        ld=f"{values['ld']:.5g}", cpad=f"{cpad:.4g}", cdet=f"{cdet:.4g}", codes=" ".join(map(str, codes)))
+def ptat(corner):
+    """The bias law's unit current at a corner: 10 uA * T / 300.15 K."""
+    return 10e-6 * (kit.CORNERS[corner][2] + 273.15) / 300.15
 
 
-def margin_deck(values, corner="slow_cold", code=31):
-    """The core deck at a corner and code with only its operating point (M1's Vds - Vdsat)."""
-    text = deck_text(values, (code,), corner).replace("Idac vdd vb dc {10u*(10+10)}", f"Idac vdd vb dc {10e-6 * (10 + code):g}")
-    head, control = text.split(".control\n", 1)
-    ops = control.split("noise v(rfout)", 1)[0]
-    if "vmarg1" not in ops or "Idac vdd vb dc {10u" in head:
-        raise RuntimeError("core_size.sp no longer has the layout that margin_deck expects")
-    return head + ".control\n" + ops + ".endc\n.end\n"
+OP_LINES = """op
+let id1 = @n.xcore.xm1.nsg13_lv_nmos[ids]
+let gm1 = @n.xcore.xm1.nsg13_lv_nmos[gm]
+let vds1 = @n.xcore.xm1.nsg13_lv_nmos[vds]
+let vdsat1 = @n.xcore.xm1.nsg13_lv_nmos[vdss]
+let gmid1 = gm1/id1
+let vmarg1 = vds1 - vdsat1
+print id1 gm1 gmid1 vds1 vdsat1 vmarg1"""
 
 
-def simulate(values, folder, codes=(10, 0, 31), corner="typical"):
-    """Run the core deck in folder and return its figures; raises on any failure.
+def analyses(corner, codes):
+    """The deck's control lines: the whole set at typical, S at code 10 (and M1's margin at code 31
+    at slow_cold) elsewhere."""
+    unit = ptat(corner)
+    lines = [f"alter Idac dc = {unit * 20:.6g}", OP_LINES]
+    if corner == "typical":
+        lines += ["noise v(rfout) V1 lin 1 2.14e9 2.14e9", "setplot noise1", "print inoise_spectrum",
+                  "alter V1 acmag=0", "alter Iq acmag=1", "ac dec 60 3e8 1e10", "let zld = mag(v(ld))",
+                  "wrdata zld.txt zld", "alter Iq acmag=0", "alter V1 acmag=1"]
+        for code in codes:
+            lines += [f"alter Idac dc = {unit * (10 + code):.6g}", "sp lin 3 2.11e9 2.17e9",
+                      f"wrdata band_c{code} S_1_1 S_2_1 S_1_2 S_2_2"]
+            if code in (0, 10, 31):
+                lines += ["sp dec 5 1e8 1e10", f"wrdata wide_c{code} S_1_1 S_2_1 S_1_2 S_2_2"]
+    else:
+        for code in codes:
+            lines += [f"alter Idac dc = {unit * (10 + code):.6g}", "sp lin 3 2.11e9 2.17e9",
+                      f"wrdata band_c{code} S_1_1 S_2_1 S_1_2 S_2_2"]
+        if corner == "slow_cold":
+            lines += [f"alter Idac dc = {unit * 41:.6g}", OP_LINES.replace("vmarg1", "vmarg31")]
+    return "\n".join(lines)
 
-    A second, operating-point-only run gives M1's Vds - Vdsat at slow_cold and code 31.
-    """
+
+def deck_text(values, codes=(10, 0, 31), corner="typical", cpad=80e-15):
+    deck = DECK.read_text().replace("Bdac vdd vb I = 10u*(temper+273.15)/300.15*(10+code)", "Idac vdd vb dc 0")
+    deck = deck.replace("Bvbp vbp 0 I = 10u*(temper+273.15)/300.15", f"Ivbp vbp 0 dc {ptat(corner):.6g}")
+    if "Idac vdd vb dc 0" not in deck or "Ivbp" not in deck:
+        raise RuntimeError("core_size.sp no longer has the bias lines that deck_text expects")
+    return Template(deck).substitute(
+        header=kit.header(corner), coil=COIL, decap=DECAP, detector=DETECTOR, core=core_text(values),
+        lg=f"{values['lg']:.5g}", ls=f"{values['ls']:.5g}", ld=f"{values['ld']:.5g}", cpad=f"{cpad:.4g}",
+        analyses=analyses(corner, codes))
+
+
+def band(folder, code):
+    freq, s = rf.read_sparams(Path(folder) / f"band_c{code}")
+    if len(freq) != 3:
+        raise ValueError(f"band_c{code}: {len(freq)} points, expected 3")
+    return s
+
+
+def simulate(values, folder, codes=(10, 0, 31, 3, 22), corners=SPREAD_CORNERS):
+    """Run the core deck at typical, then at each of corners, in folder; returns the figures and
+    raises on any failure."""
     folder = Path(folder)
-    for old in folder.glob("*_c*"):
-        old.unlink()
-    log = kit.run(deck_text(values, codes, corner), folder, minutes=3)
+    for old in folder.glob("**/*_c*"):
+        if old.is_file():
+            old.unlink()
+    log = kit.run(deck_text(values, codes), folder, minutes=3)
     op = kit.values(log)
     for name in ("id1", "gm1", "gmid1", "vds1", "vdsat1", "vmarg1"):
         if name not in op or not np.isfinite(op[name]):
@@ -152,9 +188,7 @@ def simulate(values, folder, codes=(10, 0, 31), corner="typical"):
     figures["tank_f0"] = float(table[np.argmax(table[:, 1]), 0])
     k_min, delta_max = np.inf, 0.0
     for code in codes:
-        freq, s = rf.read_sparams(folder / f"band_c{code}")
-        if len(freq) != 3:
-            raise ValueError(f"band_c{code}: {len(freq)} points, expected 3")
+        s = band(folder, code)
         s21 = rf.db20(s[:, 1, 0])
         figures[f"s21_c{code}"] = float(s21[1])
         if code == 10:
@@ -169,10 +203,25 @@ def simulate(values, folder, codes=(10, 0, 31), corner="typical"):
             if delta.max() > delta_max:
                 delta_max, figures["delta_max_at"] = float(delta.max()), (code, float(freq[np.argmax(delta)]))
     figures["k_min"], figures["delta_max"] = k_min, delta_max
-    op = kit.values(kit.run(margin_deck(values), folder / "sc31", minutes=3))
-    if "vmarg1" not in op or not np.isfinite(op["vmarg1"]):
-        raise kit.SpiceError("vmarg1 missing from the slow_cold operating point")
-    figures["vds_margin_sc31"], figures["vds1_sc31"], figures["vdsat1_sc31"] = op["vmarg1"], op["vds1"], op["vdsat1"]
+    corner_s21 = {"typical": [figures[f"s21_c{code}"] for code in (3, 10, 22)]}
+    corner_s11 = {"typical": figures["s11_max"]}
+    for corner in corners:
+        log = kit.run(deck_text(values, (10, 3, 22), corner), folder / corner, minutes=3)
+        corner_s21[corner] = [float(rf.db20(band(folder / corner, code)[1, 1, 0])) for code in (3, 10, 22)]
+        corner_s11[corner] = float(rf.db20(band(folder / corner, 10)[:, 0, 0]).max())
+        if corner == "slow_cold":
+            op = kit.values(log)
+            if "vmarg31" not in op or not np.isfinite(op["vmarg31"]):
+                raise kit.SpiceError("M1's margin at code 31 missing from the slow_cold run")
+            figures["vds_margin_sc31"], figures["vds1_sc31"], figures["vdsat1_sc31"] = op["vmarg31"], op["vds1"], op["vdsat1"]
+    if "vds_margin_sc31" not in figures:
+        raise ValueError("slow_cold is not among the corners: M1's margin at code 31 was not taken")
+    figures["s21_by_corner"], figures["s11_max_by_corner"] = corner_s21, corner_s11
+    figures["s21_c3_max"] = max(s21[0] for s21 in corner_s21.values())
+    figures["s21_c22_min"] = min(s21[2] for s21 in corner_s21.values())
+    figures["s21_c10_min"] = min(s21[1] for s21 in corner_s21.values())
+    figures["s21_c10_max"] = max(s21[1] for s21 in corner_s21.values())
+    figures["s11_max_corners"] = max(corner_s11.values())
     return figures
 
 
@@ -397,7 +446,7 @@ def main(argv=None):
         best, best_misses, history = evolve(GENES, cost.grid, cost.continuous, seed=args.seed,
                                             population=args.population, generations=args.generations, log=log)
         values = cost.values(best)
-        final = simulate(values, RUNS / "final", codes=(10, 0, 31, 9, 11))
+        final = simulate(values, RUNS / "final", codes=(10, 0, 31, 3, 22, 9, 11))
     finally:
         cost.close()
     elapsed = time.time() - start
@@ -408,6 +457,10 @@ def main(argv=None):
         ("S21 over 2.11 / 2.14 / 2.17 GHz, code 10", " / ".join(f"{x:.2f}" for x in final["s21_band"]) + " dB"),
         ("dS21/dcode near code 10 ((S21(11) - S21(9))/2)", f"{slope:.3f} dB"),
         ("S11 max over the band, code 10", f"{final['s11_max']:.2f} dB"),
+        *[(f"S21 at 2.14 GHz, codes 3 / 10 / 22, {corner}", " / ".join(f"{v:.2f}" for v in s21) + " dB")
+          for corner, s21 in final["s21_by_corner"].items()],
+        ("spread of S21 at code 10 over the corners", f"{final['s21_c10_max'] - final['s21_c10_min']:.2f} dB"),
+        ("S11 max over the band, code 10, by corner", ", ".join(f"{c} {v:.2f}" for c, v in final["s11_max_by_corner"].items()) + " dB"),
         ("NF at 2.14 GHz, code 10 (source at 290 K)", f"{final['nf']:.2f} dB"),
         ("K min, 0.1-10 GHz, codes 0/10/31", f"{final['k_min']:.2f} (code {final['k_min_at'][0]}, {final['k_min_at'][1] / 1e9:.2f} GHz)"),
         ("max of abs(Delta), 0.1-10 GHz, codes 0/10/31", f"{final['delta_max']:.3f} (code {final['delta_max_at'][0]}, {final['delta_max_at'][1] / 1e9:.2f} GHz)"),
@@ -426,7 +479,7 @@ def main(argv=None):
     log("chosen values:")
     for gene in GENES:
         log(f"  {gene.name:5s} {_fmt(gene, values[gene.name])}")
-    log("figures (typical, 1.2 V, 27 C; schematic with pad, ESD and detector loads):")
+    log("figures (typical, 1.2 V, 27 C, unless a corner is named; schematic with pad, ESD, detector and supply):")
     for name, text in figures:
         log(f"  {name}: {text}")
     for values_failed, error in cost.failures[:5]:
@@ -440,8 +493,9 @@ def main(argv=None):
         "# Sizer run: lna_core", "",
         f"Command: `{command}`  ", f"Seed: {args.seed}; population {args.population}; at most {args.generations} "
         f"generations; {args.workers} workers  ", f"Date: {started:%Y-%m-%d %H:%M} UTC  ",
-        "Deck: alfselfcal/decks/core_size.sp at typical (tt, 1.2 V, 27 C), schematic, with pads (80 fF), "
-        "2 kV ESD diodes and the detector load (cap_cmim 150 fF) at rfout.", "",
+        "Deck: alfselfcal/decks/core_size.sp, schematic, with pads (80 fF), 2 kV ESD diodes, the detector "
+        "(ip/peak_det.sp) at rfout and the supply through 1 nH and 0.1 ohm into the IP's decoupling (ip/decap.sp); "
+        "all figures at typical (tt, 1.2 V, 27 C) except those that name their corner.", "",
         "## Fitness history", "", "```", *[_history_line(entry) for entry in history], "```", "",
         "## Chosen values (written into ip/lna_core.sp)", "",
         "| gene | value | grid |", "|---|---|---|",

@@ -1,5 +1,5 @@
 * The whole IP as every calibrating bench drives it (included by cal, sparam, noise, iip3).
-* Supply {vdd} from the corner, through 0.1 ohm of package; a 20 MHz clock and rst_n from
+* Supply {vdd} from the corner, through a package of 1 nH and 0.1 ohm; a 20 MHz clock and rst_n from
 * 50 ohm sources with 0.5 ns edges; the RF tone from port 1 (50 ohm, -25 dBm available at
 * 2.14 GHz, 0.0356 V open-circuit amplitude; from t_two on, two tones of a_two each at 2.13 and
 * 2.15 GHz instead: only the iip3 bench sets t_two within its run); rfout into port 2 (50 ohm,
@@ -21,7 +21,8 @@
 .param vthr={vdb+vthr_off}
 
 Vsup vsup 0 {vdd}
-Rpkg vsup vdd 0.1
+Rpkg vsup vpkg 0.1
+Lpkg vpkg vdd 1n
 Vrf rfin rf_wave dc 0 ac 1 portnum 1 z0 50
 Brf rf_wave 0 V = (time < t_two) * a_rf * sin(2*pi*2.14e9*time) + (time >= t_two) * a_two * (sin(2*pi*2.13e9*time) + sin(2*pi*2.15e9*time))
 Vload rfout 0 dc 0 ac 0 portnum 2 z0 50

@@ -14,6 +14,7 @@
 
 .include coil.sp
 .include sar_logic.sp
+.include decap.sp
 
 .subckt alfselfcal rfin rfout clk rst_n force_en f4 f3 f2 f1 f0 done iref vdb vthr vdd vss
 
@@ -78,8 +79,6 @@ XCw_b2 b2 vss cparasitic c=20f
 XCw_b1 b1 vss cparasitic c=20f
 XCw_b0 b0 vss cparasitic c=20f
 
-* ---- On-chip supply decoupling: 2 x 10 pF MIM (82 um square, 1.5 fF/um2); their bottom
-* plates sit on vss, so they add no load of their own
-XCdec1 vdd vss cap_cmim w=82u l=82u
-XCdec2 vdd vss cap_cmim w=82u l=82u
+* ---- On-chip supply decoupling, damped against the package's inductance
+Xdec vdd vss decap
 .ends alfselfcal

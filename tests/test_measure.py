@@ -93,28 +93,49 @@ def test_first_rise_and_average():
         measure.average(t, t, 50e-9, 150e-9)
 
 
-def decisions(margins, bits, vdd=1.2):
-    """A strobe falling at 25, 75, 125 ns ...; the margin before each edge, the bit after it."""
-    t = np.arange(0, 50e-9 * len(margins) + 1e-12, 0.1e-9)
+def decisions(margins, bits, vdd=1.2, late=0.0, ripple=0.0, phase=0.0, step=0.1e-9):
+    """A strobe falling at 25, 75, 125 ns ...; the margin before each edge, the bit after it.
+
+    late: the bit shows its value only this long after the edge (the wrong value before);
+    ripple: amplitude of a 2.14 GHz ripple on the margin."""
+    t = np.arange(0, 50e-9 * len(margins) + 1e-12, step)
     strobe = np.where((t % 50e-9) < 25e-9, vdd, 0.0)
-    margin = np.zeros_like(t)
+    margin = ripple * np.sin(2 * np.pi * 2.14e9 * t + phase)
     bit = np.zeros_like(t)
     for k, (m, b) in enumerate(zip(margins, bits)):
         window = (t >= k * 50e-9) & (t < (k + 1) * 50e-9)
-        margin[window] = m
-        bit[window & (t >= k * 50e-9 + 25e-9)] = b * vdd
-        if k + 1 < len(margins):
-            bit[(t >= (k + 1) * 50e-9) & (t < (k + 1) * 50e-9 + 25e-9)] = b * vdd
+        margin[window] += m
+        held = (t >= k * 50e-9 + 25e-9) & (t < (k + 1) * 50e-9 + 25e-9)
+        bit[held] = b * vdd
+        bit[held & (t < k * 50e-9 + 25e-9 + late)] = (1 - b) * vdd
     return t, strobe, margin, bit
 
 
 def test_decision_errors_known_answer():
-    t, strobe, margin, bit = decisions([5e-3, -5e-3, 1e-3, -3e-3], [1, 0, 0, 1])
+    t, strobe, margin, bit = decisions([5e-3, -5e-3, 0.3e-3, -0.8e-3], [1, 0, 0, 1])
     errors, count, smallest = measure.decision_errors(t, strobe, margin, bit, 1.2, after=0)
-    assert (errors, count) == (1, 4)     # the last: -3 mV decided 1; the third is within 2 mV
-    assert smallest == pytest.approx(1e-3)
+    assert (errors, count) == (1, 4)     # the last: -0.8 mV decided 1; the third is within 0.5 mV
+    assert smallest == pytest.approx(0.3e-3)
     t, strobe, margin, bit = decisions([5e-3, -5e-3], [0, 1])   # both wrong, the other way round
     assert measure.decision_errors(t, strobe, margin, bit, 1.2, after=0)[0] == 2
+
+
+def test_decision_errors_read_the_bit_late_enough():
+    # a latch that takes 10 ns to resolve: read 15 ns after the strobe, its decisions are right
+    t, strobe, margin, bit = decisions([5e-3, -5e-3, 2e-3], [1, 0, 1], late=10e-9)
+    assert measure.decision_errors(t, strobe, margin, bit, 1.2, after=0)[0] == 0
+    # one that takes 20 ns is read before it resolves: every decision counts as wrong
+    t, strobe, margin, bit = decisions([5e-3, -5e-3], [1, 0], late=20e-9)
+    assert measure.decision_errors(t, strobe, margin, bit, 1.2, after=0)[0] == 2
+
+
+def test_decision_errors_average_whole_ripple_periods():
+    # 0.7 mV decided 0 under a 10 mV ripple: an error at every phase of the ripple
+    for phase in np.linspace(0, 2 * np.pi, 7):
+        t, strobe, margin, bit = decisions([0.7e-3, -2e-3], [0, 0], ripple=10e-3, phase=phase, step=0.01e-9)
+        errors, count, smallest = measure.decision_errors(t, strobe, margin, bit, 1.2, after=0)
+        assert errors == 1
+        assert smallest == pytest.approx(0.7e-3, abs=0.05e-3)
 
 
 def test_decision_errors_fail_without_a_strobe_or_with_an_undecided_bit():

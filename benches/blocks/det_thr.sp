@@ -14,13 +14,13 @@
 * Prints thr_mv; then, at that threshold with the latch held, det averaged over 4 RF
 * periods for a_in and for a_in*10^(0.13/20) (one LSB near nominal): det_lsb_mv, and the
 * ripple at det (peak-to-peak), ripple_mv.
-.param vdb=0.25 dthr=-0.05 a_src=0.08115
+.param vdb=0.25 dthr=-0.05 a_src=0.08115 ph=0
 Vsup vdd 0 {vdd}
 Bin vdd nbias I = 10u*(temper+273.15)/300.15
 XDn nbias nbias 0 0 sg13_lv_nmos w=4u l=2u ng=1
 Bip pbias 0 I = 10u*(temper+273.15)/300.15
 XDp pbias pbias vdd vdd sg13_lv_pmos w=16u l=2u ng=1
-Vrf rf_s 0 dc 0 sin(0 {2*a_src} 2.14e9)
+Vrf rf_s 0 dc 0 sin(0 {2*a_src} 2.14e9 0 0 {ph})
 Rs rf_s in 50
 Rl in 0 50
 Vdb vdb_s 0 {vdb}
