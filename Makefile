@@ -1,44 +1,71 @@
-# alfselfcal: the user's verbs.
-#   make size                      the sizer (genetic search, then Levenberg-Marquardt)
-#   make bench CORNER=slow_cold    S-parameters, Rollett K, NF and IIP3 at one corner
-#   make calibrate CORNER=fast_hot start-up calibration on transistors; prints the final code
-#   make test                      the tests, then `signoff run` on each configuration
-# Not built yet (see signoff/pending): model, datasheet.
+# ---------------------------------------------------------------------------------------
+# Makefile  the user's verbs of alfselfcal
+# ---------------------------------------------------------------------------------------
 
-CORNER ?= typical
-PYTHON := .venv/bin/python
-CONFIGS := $(wildcard signoff/*.toml)
-CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CORNER   ?= typical
+PYTHON   := .venv/bin/python
+CONFIGS  := $(filter-out %.limits.toml %.corners.toml,$(wildcard signoff/*.toml))
+DRAWN    := lna_core bias_dac
+GDS      := $(DRAWN:%=build/gds/%.gds)
+MERGED   := $(DRAWN:%=build/extracted/%.merged.spice)
 
-.PHONY: all venv rtl size bench calibrate test pytest signoff
-all: venv rtl
+.PHONY: all venv rtl size bench calibrate layout extracted crossings mismatch-slow iip3-sweep \
+        test pytest signoff
+all: venv rtl layout extracted
 
 rtl: build/rtl/sar_cosim.vvp
 
 include Makefile.rtl
 
+# ---- Python packages from the registry
 venv: .venv/.done
 .venv/.done: requirements.txt
 	python3 -m venv .venv
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch $@
 
+# ---- sizing, benches and calibration
 size: venv
 	$(PYTHON) -m alfselfcal.sizer
 
-bench: venv rtl
-	signoff sim signoff/alfselfcal.toml sparam noise iip3 --corner $(CORNER) --samples 0
+bench: venv rtl layout extracted
+	signoff sim signoff/alfselfcal.toml sparam noise iip3 --corner $(CORNER) --samples 0 \
+	  --out build/bench/$(CORNER)
 
-calibrate: venv rtl
-	mkdir -p build
-	signoff sim signoff/alfselfcal.toml cal --corner $(CORNER) --samples 0 | tee build/calibrate-$(CORNER).log
-	@grep -E '^ *code = ' build/calibrate-$(CORNER).log | tail -n 1 | sed 's/^ */final /' || \
-	  { echo "calibrate: no final code was printed"; exit 1; }
+# About 3 minutes on one core: one calibration transient, then S21 at all 32 codes.
+calibrate: venv rtl layout extracted
+	signoff sim signoff/alfselfcal.toml cal --corner $(CORNER) --samples 0 --out build/calibrate/$(CORNER)
+	@code=$$(sed -n 's/^code = \([0-9][0-9]*\)$$/\1/p' build/calibrate/$(CORNER)/spec/cal/$(CORNER)/post.log | tail -n 1); \
+	  if [ -z "$$code" ]; then echo "calibrate: the run printed no final code"; exit 1; fi; \
+	  echo "final code $$code at $(CORNER)"
 
+# ---- layout: GDS of the drawn cells, then the extracted netlists with fingers merged
+layout: venv $(GDS)
+build/gds/%.gds: layout/%.py layout/draw.py ip/%.sp
+	$(PYTHON) layout/$*.py
+
+extracted: $(MERGED)
+build/extracted/%.merged.spice: build/gds/%.gds layout/merge.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
+
+# ---- recorded runs, outside CI
+crossings: venv rtl layout extracted
+	for corner in fast_hot_lowv slow_cold_highv slow_hot_fastpass fast_cold_slowpass; do \
+	  signoff sim benches/crossings.toml cal offset --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner || exit 1; done
+
+mismatch-slow: venv rtl layout extracted
+	signoff sim signoff/alfselfcal.toml cal --corner slow_cold --samples 10 --out build/mismatch-slow
+
+iip3-sweep: venv rtl
+	$(PYTHON) -m alfselfcal.iip3sweep --corner $(CORNER)
+
+# ---- the tests: pytest, then sign-off on each configuration, then what is still open
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv rtl
+signoff: venv rtl layout extracted
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff

@@ -9,6 +9,7 @@ import re
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 
 class MeasureError(ValueError):
@@ -146,8 +147,10 @@ def average(t, v, start, stop):
 def tone_amplitudes(t, v, start, stop, freqs, points=8192):
     """Amplitudes (volts peak) of tones in a window that holds a whole number of their periods.
 
-    The waveform is resampled onto a uniform grid and projected on each tone's frequency,
-    which equals a rectangular-window DFT bin when the window is coherent.
+    The waveform is resampled onto a uniform grid by a cubic spline through the simulator's
+    own steps, then projected on each tone's frequency (a rectangular-window DFT bin when the
+    window is coherent). Linear resampling of 10 ps steps put a 2 dB error on an IM3 80 dB
+    below its tones.
     """
     t, v = np.asarray(t, float), np.asarray(v, float)
     if not t[0] <= start < stop <= t[-1]:
@@ -160,7 +163,8 @@ def tone_amplitudes(t, v, start, stop, freqs, points=8192):
     grid = start + span * np.arange(points) / points
     if points < 4 * max(freqs) * span:
         raise MeasureError(f"{points} points can't resolve {max(freqs) / 1e9:g} GHz over {span * 1e9:g} ns")
-    sampled = np.interp(grid, t, v)
+    keep = np.concatenate([[True], np.diff(t) > 0])
+    sampled = CubicSpline(t[keep], v[keep])(grid)
     return [2 * abs(np.mean(sampled * np.exp(-2j * np.pi * f * (grid - start)))) for f in freqs]
 
 

@@ -100,8 +100,26 @@ FAILED_MISS = 20.0  # each target's miss for a deck that failed (counted and pri
 BLOCK = re.compile(r"(\* SIZER VALUES BEGIN.*?\n)(.*?)(\* SIZER VALUES END)", re.S)
 
 
-def core_text(values, note=None):
-    """ip/lna_core.sp with its generated block set to values (the coil values as globals)."""
+# The drawn core as its extraction reads (build/extracted/lna_core.merged.spice of
+# layout/lna_core.py at nf1 80, nf2 72): M1 and M2 finger by finger with the junctions of a shared
+# row and no pre-layout fringe estimate, and the wiring (node pairs above 3 fF, summed). Used in
+# the sizer's copy of the core only: the schematic stays as LVS compares it. Against the schematic
+# this reads 0.8 dB less S21 in the core's own bench at typical.
+DRAWN_DEVICES = {
+    "XM1": "XM1 d1 lg2 ls vss sg13_lv_nmos w=2u l=0.13u ng=1 m={nf1} as=0.38p ad=0.38p ps=2.38u pd=2.38u pre_layout=0",
+    "XM2": "XM2 ld g2 d1 vss sg13_lv_nmos w=5u l=0.13u ng=1 m={nf2} as=0.95p ad=0.95p ps=5.38u pd=5.38u pre_layout=0",
+}
+LAYOUT_WIRING = [
+    ("d1", "ld", 50e-15), ("g2", "vss", 41e-15), ("rfout", "vss", 36e-15), ("d1", "ls", 24e-15),
+    ("ld", "vss", 20e-15), ("lg2", "vss", 17e-15), ("ls", "vss", 15e-15), ("rfin", "vss", 13e-15),
+    ("g2", "ld", 13e-15), ("lg2", "ls", 10e-15), ("lg1", "vss", 6e-15), ("ld", "rfout", 6e-15),
+    ("d1", "vss", 6e-15), ("d1", "g2", 4e-15), ("lg1", "rfin", 3.5e-15), ("d1", "lg2", 3e-15),
+]
+
+
+def core_text(values, note=None, wiring=False):
+    """ip/lna_core.sp with its generated block set to values (the coil values as globals);
+    with wiring, the drawn core's wiring capacitance is added inside the subcircuit."""
     text = CORE.read_text()
     found = BLOCK.search(text)
     if not found:
@@ -110,7 +128,17 @@ def core_text(values, note=None):
     inner = (".param nf1={nf1:d} nf2={nf2:d} csh={csh:.4g} ct={ct:.4g} rt={rt:.4g} ctap={ctap:.4g} "
              "cex={cex:.4g}\n").format(**dict(values, nf1=int(values["nf1"]), nf2=int(values["nf2"])))
     block = (f"* {note}\n" if note else "") + coils + ".subckt lna_core rfin lg1 lg2 ls ld rfout vb vdd vss\n" + inner
-    return text[:found.start(2)] + block + text[found.end(2):]
+    text = text[:found.start(2)] + block + text[found.end(2):]
+    if wiring:
+        for name, line in DRAWN_DEVICES.items():
+            text, count = re.subn(rf"(?m)^{name} .*$", line, text)
+            if count != 1:
+                raise RuntimeError(f"{CORE}: expected one {name} line")
+        lines = "".join(f"XWire{i} {a} {b} cparasitic c={c:g}\n" for i, (a, b, c) in enumerate(LAYOUT_WIRING))
+        if text.count(".ends lna_core") != 1:
+            raise RuntimeError(f"{CORE}: expected one '.ends lna_core'")
+        text = text.replace(".ends lna_core", lines + ".ends lna_core")
+    return text
 
 
 def ptat(corner):
@@ -157,7 +185,7 @@ def deck_text(values, codes=(10, 0, 31), corner="typical", cpad=80e-15):
     if "Idac vdd vb dc 0" not in deck or "Ivbp" not in deck:
         raise RuntimeError("core_size.sp no longer has the bias lines that deck_text expects")
     return Template(deck).substitute(
-        header=kit.header(corner), coil=COIL, decap=DECAP, detector=DETECTOR, core=core_text(values),
+        header=kit.header(corner), coil=COIL, decap=DECAP, detector=DETECTOR, core=core_text(values, wiring=True),
         lg=f"{values['lg']:.5g}", ls=f"{values['ls']:.5g}", ld=f"{values['ld']:.5g}", cpad=f"{cpad:.4g}",
         analyses=analyses(corner, codes))
 

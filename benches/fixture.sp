@@ -10,7 +10,7 @@
 .include ../ip/alfselfcal.sp
 
 .param t_rel=210n
-.param a_rf=0.03557 t_two=1 a_two=0.02
+.param a_rf=0.03557 t_two=1 a_two=0.02 two=1
 .param code_mode=0 code_set=16
 * Detector levels: vdb biases the PMOS followers' gates. The threshold vthr - vdb is one
 * value at every corner, derived once at typical (review R9; benches/blocks/det_thr.sp,
@@ -24,7 +24,7 @@ Vsup vsup 0 {vdd}
 Rpkg vsup vpkg 0.1
 Lpkg vpkg vdd 1n
 Vrf rfin rf_wave dc 0 ac 1 portnum 1 z0 50
-Brf rf_wave 0 V = (time < t_two) * a_rf * sin(2*pi*2.14e9*time) + (time >= t_two) * a_two * (sin(2*pi*2.13e9*time) + sin(2*pi*2.15e9*time))
+Brf rf_wave 0 V = (time < t_two) * a_rf * sin(2*pi*2.14e9*time) + (time >= t_two) * a_two * (sin(2*pi*2.13e9*time) + two*sin(2*pi*2.15e9*time))
 Vload rfout 0 dc 0 ac 0 portnum 2 z0 50
 Vclk clk_s 0 pulse(0 {vdd} 12.5n 0.5n 0.5n 24.5n 50n)
 Rclk clk_s clk 50
@@ -45,4 +45,12 @@ Vdb vdb_s 0 {vdb}
 Rdb vdb_s vdb 1k
 Vthr vthr_s 0 {vthr}
 Rthr vthr_s vthr 1k
-Xtop rfin rfout clk rst_n fen f4 f3 f2 f1 f0 done iref vdb vthr vdd 0 alfselfcal
+* The IP's ground joins the bench's directly; a recorded run of design review D4 puts lgnd of
+* extra ground return between them
+.param lgnd=0
+.if (lgnd > 0)
+Lgnd vss 0 {lgnd}
+.else
+Vgnd vss 0 0
+.endif
+Xtop rfin rfout clk rst_n fen f4 f3 f2 f1 f0 done iref vdb vthr vdd vss alfselfcal

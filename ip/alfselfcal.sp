@@ -13,6 +13,9 @@
 * logic's code outputs sit at the bits of N (see ip/sar_logic.sp), for .op/.sp/.noise.
 
 .include coil.sp
+* the core's coil values (lna_lg, lna_ls, lna_ld) are global parameters of its file, which an
+* extracted core leaves out
+.include lna_core.sp
 .include sar_logic.sp
 .include decap.sp
 

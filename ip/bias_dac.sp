@@ -1,8 +1,9 @@
-* bias_dac: the core's bias mirror with a 5-bit current-steering DAC, and the fixed
-* vbn/vbp references for the detector, preamp and latch.
-*
-* Idac = iref*(10 + code) into ONE diode-connected sg13_lv_nmos w=4u l=0.13u ng=2 at vb
-* (the replica of the core's M1 fingers, 2 um x 0.13 um: core current = (nf1/2)*Idac).
+* ---------------------------------------------------------------------------------------
+* bias_dac.sp  bias mirror, 5-bit current DAC, vbn/vbp references
+* ---------------------------------------------------------------------------------------
+* Idac = iref*(10 + code) into ONE diode-connected sg13_lv_nmos w=8u l=0.13u ng=4 at vb
+* (four of the core's M1 fingers, 2 um x 0.13 um: core current = (nf1/4)*Idac).
+* Wire loads come from extraction of the drawn cell (layout/bias_dac.py).
 * iref (10 uA*T/300.15 K, PTAT) flows INTO the iref pin from outside.
 * code = 16*b4 + 8*b3 + 4*b2 + 2*b1 + b0, logic high (vdd) = unit group on.
 *
@@ -14,13 +15,10 @@
 * similar levels, and its gate node vgp sees a small Cgd kick, not the channel charge of a
 * unit falling into triode.
 *
-* Headroom (slow_cold, 1.08 V, -40 C, iref 7.77 uA): at code 31 vb ~0.83 V, leaving
-* ~0.25 V for unit source + switch. The unit (8u/0.5u, W/L 16, moderate inversion) has a
-* Vdsat of ~0.12 V there; the switches drop ~10 mV (triode by design). At slow_hot
-* (125 C, iref 13.3 uA) code 31 needs 544 uA and vdd - vb is ~0.19 V: there the unit
-* sources enter triode (still monotone, since each added unit is a parallel path into the
-* same diode); at code 0 the dump diode carries 31 units and the steered-off units keep
-* only ~30 mV beyond Vdsat.
+* Headroom at code 31 (unit source Vds - Vdsat, schematic): 0.20 V at slow_cold (vb 0.74 V)
+* and 95 mV at slow_hot (125 C, iref 13.3 uA, 521 uA into vb at 0.76 V). The switches drop
+* 16-23 mV (triode by design). At code 0 the dump diode carries 31 units and the steered-off
+* units keep 0.14 V at slow_hot.
 
 .subckt bias_dac iref b4 b3 b2 b1 b0 vb vbn vbp vdd vss
 
@@ -75,17 +73,19 @@ XUG d4 vgp vdd vdd sg13_lv_pmos w=128u l=0.5u ng=16
 * --- steering switches: 4 um x 0.13 um of PMOS a unit (triode, gate at 0 V, Vsg ~0.8 V:
 * --- ~4 kohm a unit, 10-40 mV at 7.8-13 uA over the corners). The base has an always-on
 * --- switch of the same size so that base and code units see the same drain voltage.
-XSB  dbase vss vb vdd sg13_lv_pmos w=40u l=0.13u ng=10
+* --- No matching asks for narrow switch fingers: up to 16 um a finger keeps the extracted
+* --- netlist short (Magic gives a device a finger).
+XSB  dbase vss vb vdd sg13_lv_pmos w=40u l=0.13u ng=4
 XS0N d0 bn0 vb  vdd sg13_lv_pmos w=4u  l=0.13u ng=1
 XS0F d0 bp0 dump vdd sg13_lv_pmos w=4u  l=0.13u ng=1
-XS1N d1 bn1 vb  vdd sg13_lv_pmos w=8u  l=0.13u ng=2
-XS1F d1 bp1 dump vdd sg13_lv_pmos w=8u  l=0.13u ng=2
-XS2N d2 bn2 vb  vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XS2F d2 bp2 dump vdd sg13_lv_pmos w=16u l=0.13u ng=4
-XS3N d3 bn3 vb  vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XS3F d3 bp3 dump vdd sg13_lv_pmos w=32u l=0.13u ng=8
-XS4N d4 bn4 vb  vdd sg13_lv_pmos w=64u l=0.13u ng=16
-XS4F d4 bp4 dump vdd sg13_lv_pmos w=64u l=0.13u ng=16
+XS1N d1 bn1 vb  vdd sg13_lv_pmos w=8u  l=0.13u ng=1
+XS1F d1 bp1 dump vdd sg13_lv_pmos w=8u  l=0.13u ng=1
+XS2N d2 bn2 vb  vdd sg13_lv_pmos w=16u l=0.13u ng=1
+XS2F d2 bp2 dump vdd sg13_lv_pmos w=16u l=0.13u ng=1
+XS3N d3 bn3 vb  vdd sg13_lv_pmos w=32u l=0.13u ng=2
+XS3F d3 bp3 dump vdd sg13_lv_pmos w=32u l=0.13u ng=2
+XS4N d4 bn4 vb  vdd sg13_lv_pmos w=64u l=0.13u ng=4
+XS4F d4 bp4 dump vdd sg13_lv_pmos w=64u l=0.13u ng=4
 
 * --- bit drivers: bn = not b (drives the to-vb switch: on when b = 1), bp = not bn (the
 * --- to-dump switch: on when b = 0). Two stages each way keep the pair's edges within one
@@ -120,15 +120,4 @@ XMD vb vb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 * --- into vss): the Cgd kick into vgp, which recovers with tau = C(vgp)/gm, shrinks with it
 XMDD dump dump vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
-* --- estimated wire loads (~0.1 fF/um): vgp runs along the 41-unit array (~300 um),
-* --- vb and the group drains along the switch row (~100-200 um)
-XCW1 vgp   vdd cparasitic c=30f
-XCW2 vb    vss cparasitic c=20f
-XCW3 dbase vss cparasitic c=5f
-XCW4 d4    vss cparasitic c=10f
-XCW5 d3    vss cparasitic c=5f
-XCW6 iref  vss cparasitic c=10f
-XCW9 dump  vss cparasitic c=20f
-XCW7 vbn   vss cparasitic c=20f
-XCW8 vbp   vdd cparasitic c=20f
 .ends bias_dac

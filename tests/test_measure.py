@@ -45,6 +45,17 @@ def test_iip3_worst_side_in_both_orders():
     assert (low, high) == (pytest.approx(-16.02, abs=0.05), pytest.approx(-10.0, abs=0.05)) and worst == low
 
 
+def test_im3_far_below_its_tones_from_uneven_steps():
+    # a simulator's uneven 5-15 ps steps: an IM3 80 dB below its tones is read within 0.1 dB
+    rng = np.random.default_rng(1)
+    t = np.concatenate([[0.0], np.cumsum(rng.uniform(5e-12, 15e-12, 20000))])
+    t = np.append(t[t < 100e-9], 100e-9)
+    low = 2 * 2.13e9 - 2.15e9
+    v = 0.1 * np.sin(2 * np.pi * 2.13e9 * t) + 0.1 * np.sin(2 * np.pi * 2.15e9 * t) + 1e-5 * np.sin(2 * np.pi * low * t)
+    amplitude = measure.tone_amplitudes(t, v, 0.0, 100e-9, [low])[0]
+    assert 20 * np.log10(amplitude / 1e-5) == pytest.approx(0.0, abs=0.1)
+
+
 def test_iip3_fails_on_garbled_input():
     t, v = two_tone(0.1, 1e-3, 1e-3)
     with pytest.raises(MeasureError):        # a window that isn't a whole number of periods

@@ -1,0 +1,127 @@
+# ---------------------------------------------------------------------------------------
+# merge.py  extracted netlist with parallel fingers merged
+# ---------------------------------------------------------------------------------------
+# usage: .venv/bin/python layout/merge.py build/extracted/lna_core.spice build/extracted/lna_core.merged.spice
+import re
+import sys
+from pathlib import Path
+
+MOS_MODELS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$", re.IGNORECASE)
+SIDES = {"ad": "as", "pd": "ps", "as": "ad", "ps": "pd"}
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15}
+
+
+class NetlistError(ValueError):
+    pass
+
+
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2) or "", 1.0)
+
+
+def logical_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.rstrip())
+    return lines
+
+
+def parse_mos(line):
+    """(name, [d, g, s, b], model, {param: text}) of an X line with a MOS model, else None."""
+    words = line.split()
+    positional = [w for w in words if "=" not in w]
+    if not any(MOS_MODELS.match(word) for word in positional):
+        return None
+    if len(positional) != 6 or not MOS_MODELS.match(positional[5]):
+        raise NetlistError(f"a MOS instance without four pins and a model: {line}")
+    params = {}
+    for word in words[6:]:
+        if "=" not in word:
+            raise NetlistError(f"garbled parameter in: {line}")
+        key, value = word.split("=", 1)
+        params[key.lower()] = value
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"no {key} on a MOS instance: {line}")
+        number(params[key])
+    return positional[0], positional[1:5], positional[5], params
+
+
+def merge(text):
+    """The merged netlist as text."""
+    lines = logical_lines(text)
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise NetlistError("no .subckt in the netlist")
+    if not any(line.lower().startswith(".ends") for line in lines):
+        raise NetlistError("no .ends in the netlist")
+    out, groups, order = [], {}, []
+    for line in lines:
+        device = parse_mos(line) if line[:1].lower() == "x" else None
+        if device is None:
+            if line.lower().startswith(".ends"):
+                out.extend(merged_lines(groups, order))
+                groups, order = {}, []
+            out.append(line)
+            continue
+        name, (drain, gate, source, bulk), model, params = device
+        if drain == source:
+            continue
+        fixed = tuple(sorted((k, v) for k, v in params.items() if k not in SIDES and k != "m"))
+        key = (model.lower(), frozenset((drain, source)), gate, bulk, fixed)
+        if key not in groups:
+            groups[key] = {"name": name, "pins": (drain, gate, source, bulk), "model": model,
+                           "fixed": fixed, "sums": {}, "count": 0.0}
+            order.append(key)
+        group = groups[key]
+        copies = number(params.get("m", "1"))
+        flipped = drain != group["pins"][0]
+        for param in SIDES:
+            if param in params:
+                side = SIDES[param] if flipped else param
+                group["sums"][side] = group["sums"].get(side, 0.0) + copies * number(params[param])
+        group["count"] += copies
+    return "\n".join(out) + "\n"
+
+
+def merged_lines(groups, order):
+    """Equal fingers become one instance with m = their count. Summing w and ng instead
+    would lose gate capacitance, because the kit's model divides its outer fringe
+    capacitance by ng (M1 at slow_hot: 149 fF against its fingers' 228 fF)."""
+    lines = []
+    for key in order:
+        group = groups[key]
+        count = group["count"]
+        words = [group["name"], *group["pins"], group["model"]]
+        words += [f"{side}={group['sums'][side] / count:.6g}" for side in ("ad", "pd", "as", "ps") if side in group["sums"]]
+        words += [f"{k}={v}" for k, v in group["fixed"]]
+        words += [f"m={int(round(count))}"]
+        lines.append(" ".join(words))
+    return lines
+
+
+def main(argv):
+    if len(argv) != 3:
+        raise SystemExit(f"usage: {argv[0]} EXTRACTED.spice MERGED.spice")
+    source, target = Path(argv[1]), Path(argv[2])
+    if not source.is_file():
+        raise SystemExit(f"{source}: no such file (run `signoff extract signoff/lna_core.toml lna_core` first)")
+    try:
+        text = merge(source.read_text())
+    except NetlistError as problem:
+        raise SystemExit(f"{source}: {problem}")
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(f"* generated by layout/merge.py from {source}: equal parallel fingers as m=, shorted dummies dropped\n" + text)
+    print(f"{target}: {text.count(chr(10))} lines")
+
+
+if __name__ == "__main__":
+    main(sys.argv)
