@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------
+# measure.py  measurements of the benches' written data
+# ---------------------------------------------------------------------------------------
 """Measurements that the benches' post scripts make from ngspice's written data.
 
 Each function raises MeasureError on a missing, garbled or undecidable input: a figure

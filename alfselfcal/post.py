@@ -1,3 +1,6 @@
+# ---------------------------------------------------------------------------------------
+# post.py  post scripts of the sign-off benches
+# ---------------------------------------------------------------------------------------
 """Post scripts of the sign-off benches: read what a deck wrote in its run folder, print figures.
 
     python -m alfselfcal.post cal|sparam|noise|iip3
@@ -23,7 +26,7 @@ TARGET_DB = 13.0          # the specification's gain, band centre
 # so ref - det > 0 means "above the threshold", which the latch reports as q = 1.
 DETECTOR_SIGN = -1
 CODE_LINES = ["v(xtop.b4)", "v(xtop.b3)", "v(xtop.b2)", "v(xtop.b1)", "v(xtop.b0)"]
-PIN_TONE_DBM = -30.0      # benches/iip3.sp: each of the two tones, available power
+PIN_TONE_DBM = -40.0      # benches/iip3.sp: each of the two tones, available power
 F1, F2 = 2.13e9, 2.15e9
 
 

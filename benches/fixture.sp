@@ -1,3 +1,7 @@
+* fixture: the whole IP as every calibrating bench drives it
+* ---------------------------------------------------------------------------------------
+* fixture.sp  supply, ports, clock, reset and bias around the IP
+* ---------------------------------------------------------------------------------------
 * The whole IP as every calibrating bench drives it (included by cal, sparam, noise, iip3).
 * Supply {vdd} from the corner, through a package of 1 nH and 0.1 ohm; a 20 MHz clock and rst_n from
 * 50 ohm sources with 0.5 ns edges; the RF tone from port 1 (50 ohm, -25 dBm available at

@@ -1,25 +1,224 @@
-# Review table
+.. ---------------------------------------------------------------------------------------
+.. design_review.rst  the review table of alfselfcal
+.. ---------------------------------------------------------------------------------------
 
-Each finding of the design reviews of the plan, the test or run that covers it, and its
-status. R1 to R12 are the first review's (alfselfcal design review of the plan); S1 and S2
-are the second review's cases (filed as an issue, found by reading, nothing simulated).
-"Sign-off" means the bench runs in `signoff run` at every corner in CI; block runs are
-recorded under runs/ and name their command. Everything is on schematic transistors with
-estimated wire loads; nothing is drawn or extracted yet.
+==========================
+alfselfcal design review
+==========================
 
-| id | finding | test or run | status |
-|---|---|---|---|
-| R1 | small-signal analyses never see the calibrated code | every small-signal pass (sparam: calibrated, 0, 31; noise; the cal bench's 32-code sweep) sets its code by bench DC levels (code_mode/code_set, alterparam and reset) and `alfselfcal.post` reads it back at the DAC inputs at each operating point and fails on a difference (sign-off); tests/test_measure.py reads codes back from known levels, MSB first, and fails on an undecided level; runs/blocks/sar_logic_hook_typical.txt | covered |
-| R2 | reset at t = 0 | the benches hold rst_n low 210 ns with supply and tone up (benches/fixture.sp); release at two clock phases: runs/blocks/sar_logic_smoke_typical_rel203n.txt and _rel228n.txt (logic and DAC), and runs/r2-release-phase.md (the whole circuit's cal bench at t_rel = 210 and 237.5 ns) | covered |
-| R3 | detector on the drain: DC steps and a moving drain-to-port ratio | the detector reads rfout through Cc = 2.4 pF, 11x the follower's 210 fF (runs/det_cin.md); the code-step transient with no tone at the top level: runs/r3-code-step.md, det - ref moves 0.002 LSB against 0.1 | met |
-| R4 | a fixed threshold against the follower's temperature law | runs/det_trip.md: trip amplitude at -40, 27, 125 C: -0.263, 0, -0.198 dB against 0.25 dB; the replica ratio is 1.375 (the plan's 2 over-corrected this detector: docs/failures.md) | **open**: -40 C misses by 0.013 dB (signoff/pending) |
-| R5 | detector and preamp levels don't fit 1.08 V | runs/det_op.md (every device of peak_det, preamp, sa_latch at the five corners), runs/blocks/bias_dac_dc_*.txt (every DAC device), the sizer's slow_cold code-31 operating point for M1 (runs/size.md) | **open**: fast_cold preamp loads 72 mV; slow_hot DAC units at code 31 in triode (signoff/pending) |
-| R6 | the gain step is ~0.13 dB and the span +-1.8 dB | the sizer prints S21 at codes 0, 10, 31 and dS21/dcode (runs/size.md); S21 at the nominal code at the five corners from the cal bench's 32-code sweep: runs/r6-nominal-code.md | **open**: code 10 spans 10.65-13.60 dB against 13 +- 1.4 dB (signoff/pending) |
-| R7 | detector settling is a time constant | runs/det_step.md (det and preamp settled to 0.1 LSB within 21 ns at typical); bias node: runs/blocks/bias_dac_settle_*.txt | **open**: the core's gate node settles in 21.5 ns (typical) and 26.0 ns (slow_cold) against 25 ns (signoff/pending) |
-| R8 | latch offset and preamp loads left out of the offset budget | offset bench, 30 samples at typical (sign-off row offset_sigma); the latch alone: runs/det_latch.md | **open**: the latch alone reads 2.1 mV rms against 1.2 mV (signoff/pending); the chain meets its row |
-| R9 | the SAR keeps the floor code | the threshold sits half a step high (13.065 dB: runs/det_thr.md, written in benches/fixture.sp); tests/logic/tb_sar_fsm.sv lands on the floor code for all 32 thresholds (make rtl-check) | covered; the self-checking logic bench around the model is a later part (pending) |
-| R10 | the latch's 20 MHz strobe lands on the IM3 bins | strobe_en stops the latch's clock after done (lclk = clk OR NOT strobe_en); the iip3 bench switches to two tones at 580 ns and its post fails if done came later | covered |
-| R11 | a dead comparator passes calibration near a rail | project rows: cal.decision_errors = 0 at every corner, offset.trip_mv within -24..-8 mV at every corner (signoff/alfselfcal.toml); tests/test_measure.py counts errors in both directions | row covered; the planted stuck comparator is a later part (pending) |
-| R12 | CI time | runs/r12-ci-time.md: one calibration transient at typical takes 122 s on one core (against 3 minutes), and CI's whole time | met for the transient; CI's time recorded |
-| S1 | calibration error budget exceeds 6 LSB once offset is counted at slow corners | project row offset_sigma_corners: the offset bench's sigma over 10 samples at every corner (signoff/alfselfcal.toml); the detector moves 0.53 mV a step (runs/det_thr.md), so 3 sigma of 0.51 mV is ~2.9 LSB against the plan's 1.8 LSB | **open**: the budget is exceeded (signoff/pending) |
-| S2 | the bias replica needs a loop with no stability check | the plain diode is kept (no loop, so no stability or start-up row); its drain-voltage ratio error is measured: runs/blocks/bias_dac_ratio_*.txt, I(M1)/Idac/25 from 0.888 to 1.081 over codes, supplies and corners, -0.31 to +0.20 dB of S21 through S21 ~ I^0.3, counted in the gain spread | covered |
+1. Scope
+========
+
+The plan was reviewed three times by reviewers who had no part in it: before any circuit
+existed (R1 to R12), on a second reading of the plan (S1, S2), on the first cut (D1 to D9)
+and on the revised plan (P1 to P5). Each finding is listed below with its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it. "Sign-off"
+means that the bench runs in ``signoff run`` at every corner in CI; a recorded run names its
+command in its record under runs/. Status is as of the latest recorded run.
+
+2. Findings
+===========
+
+The table holds every finding in the order in which it was raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 25 25 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Status
+   * - R1
+     - Small-signal analyses after the calibration transient see code 00000: d_cosim acts only
+       in a transient and starts from zero outputs.
+     - Serious
+     - Small-signal passes drive the kit buffers' inputs from bench levels (code_mode,
+       code_set, alterparam and reset) and read the code back at the DAC inputs.
+     - Sign-off: every small-signal pass prints the code read back and fails on a difference
+       (cal, sparam, noise); tests/test_measure.py.
+     - Covered
+   * - R2
+     - A release soon after t = 0 decides bit 4 on an unsettled bias.
+     - Serious
+     - rst_n is held low 210 ns with supply and tone up.
+     - runs/r2-release-phase.md (release at two clock phases, same code, no decision error).
+     - Covered
+   * - R3
+     - A detector on the drain sees each code step's DC move and a drain-to-port ratio that
+       moves over corners.
+     - Serious
+     - The detector reads the DC-blocked rfout through Cc of at least ten times its gate.
+     - runs/r3-code-step.md: det - ref moves 0.002 LSB across a code step with no tone.
+     - Met
+   * - R4
+     - A fixed threshold against the follower's temperature law moves the trip by +0.98 and
+       -0.82 dB.
+     - Serious
+     - Ratioed replica (density ratio fitted to this detector's law).
+     - Detector trip amplitude over the five corners (runs/det_trip.md).
+     - See signoff/pending (r4_trip_temperature) until the redesigned detector's run is recorded
+   * - R5
+     - Detector and preamp levels do not fit 1.08 V.
+     - Serious
+     - PMOS followers into an NMOS-input preamp; DAC diode and M1 at half density.
+     - runs/det_op.md; runs/blocks/bias_dac_dc_*.txt; the sizer's slow_cold code-31 operating
+       point for M1 (runs/size.md: 231 mV).
+     - DAC units 95 mV beyond Vdsat at slow_hot code 31 (limit 50 mV); detector levels in
+       signoff/pending (r5_headroom)
+   * - R6
+     - The gain step is about 0.13 dB and the span about +-1.8 dB.
+     - Serious
+     - PTAT iref; the sizer holds the best code within 3 to 22 at every corner (see D1).
+     - runs/size.md; the cal bench's 32-code sweep at every corner (sign-off).
+     - See D1
+   * - R7
+     - Detector settling is a time constant: 4-5 LSB left at the strobe.
+     - Serious
+     - Hold-node time constant at most 2.5 ns; preamp pole; the whole chain within 0.1 LSB
+       at the strobe.
+     - benches/runs/r7_settle.sp (forced 8-code step at the top, tone on); det_step.
+     - Open: 0.75 LSB at slow_cold in the first run (signoff/pending r7_settling)
+   * - R8
+     - The latch's offset and the preamp's loads were left out of the offset budget.
+     - Serious
+     - Latch and preamp sized against the budget.
+     - Sign-off rows offset_sigma (30 samples at typical) and offset_sigma_corners (10 at each
+       corner); runs/det_latch.md.
+     - Chain met; latch alone in signoff/pending (r8_latch_alone)
+   * - R9
+     - The SAR keeps the floor code, the sweep the nearest.
+     - Minor
+     - The threshold sits half a step high.
+     - runs/det_thr.md; tests/logic/tb_sar_fsm.sv (make rtl-check).
+     - Covered
+   * - R10
+     - The latch's 20 MHz strobe lands on the IM3 bins.
+     - Serious
+     - strobe_en stops the latch's clock after done.
+     - Sign-off iip3 bench: two tones start after done, its post fails otherwise.
+     - Covered
+   * - R11
+     - A dead comparator passes calibration at corners that land near a rail.
+     - Serious
+     - Project rows decision_errors and offset_trip_window.
+     - Sign-off rows; tests/test_measure.py counts errors both ways. The planted stuck
+       comparator is listed in signoff/pending (faults).
+     - Rows covered
+   * - R12
+     - Four calibrating benches at five corners and mismatch take about 170 CPU-minutes.
+     - Serious
+     - One calibration transient at most 3 minutes; only the nodes needed are saved.
+     - CI's time in runs/r12-ci-time.md.
+     - Met
+   * - S1
+     - The calibration error budget exceeds 6 LSB once offset is counted at the slow corners.
+     - Serious
+     - Detector conversion raised toward the weak-inversion limit (see D5).
+     - offset_sigma_corners (sign-off); detector conversion (runs/det_thr.md).
+     - signoff/pending (s1_offset_budget)
+   * - S2
+     - The bias replica would need a loop with no stability check.
+     - Serious
+     - The plain diode is kept; its ratio error is counted in the gain spread.
+     - runs/blocks/bias_dac_ratio_*.txt.
+     - Covered
+   * - D1
+     - slow_cold and slow_hot land at codes 24 and 26 against best codes 29 and 31; slow_hot
+       never reaches 13 dB.
+     - Serious
+     - Re-sized over the five corners: the sizer's targets hold S21 at code 3 at most
+       12.85 dB and at code 22 at least 13.15 dB at every corner, with the detector, the
+       supply network and the drawn core's devices and wiring in its deck.
+     - runs/size.md; the cal bench's sweep at every corner (sign-off); ``make
+       mismatch-slow`` (10 samples at slow_cold).
+     - Sizer: spread 2.07 dB at code 10, every corner's best code within 3 to 22
+   * - D2
+     - 2.14 GHz is 107 periods of the 20 MHz clock: every strobe samples the ripple at one
+       phase.
+     - Serious
+     - The trip over the tone's phase is recorded and the residue designed down.
+     - det_thr with the tone's phase as a parameter, four phases at typical and slow_hot.
+     - signoff/pending (d2_ripple_phase) until recorded
+   * - D3
+     - decision_errors ignores margins below 2 mV and reads q 5 ns after the strobe.
+     - Serious
+     - Absolute dead band of 0.5 mV, margin averaged over five whole periods of the tone, q
+       read 15 ns after the strobe.
+     - Sign-off row decision_errors; tests/test_measure.py (late latch, ripple at every
+       phase, both directions).
+     - Fixed
+   * - D4
+     - The cascode gate sits on the vdd rail with no local bypass, and the supply is ideal.
+     - Serious
+     - M2's gate fed through 1 kohm rppd with 10 pF of local MIM; the fixture feeds vdd
+       through 1 nH and 0.1 ohm; damped decoupling (P1).
+     - Sign-off K and Delta at codes 0, 31 and the calibrated code with the package; a
+       recorded run with 0.2 nH of extra ground return (runs/ground-return.md).
+     - Fixed in the circuit; run in runs/ground-return.md
+   * - D5
+     - The detector moves 0.53 mV a step: 3 sigma of offset is 2.9-3.9 LSB.
+     - Serious
+     - Conversion to at least 80 % of the weak-inversion limit at every corner.
+     - det_thr (det_lsb_mv) at the five corners.
+     - signoff/pending (s1_offset_budget)
+   * - D6
+     - Calibrated band-centre S21 is below 13 dB at every corner.
+     - Serious
+     - Trip characterised over the five corners; the one threshold centred.
+     - Sign-off row function at every corner; det_trip.
+     - signoff/pending (d6_trip_corners) until recorded
+   * - D7
+     - IIP3 measured near the transient's floor, IM3 slope 2.4 and 1.6.
+     - Minor for the row, serious for the datasheet
+     - Cubic resampling in the measure; two tones of -40 dBm with a 3 ps step.
+     - runs/iip3-sweep.md (slope 2.82 and 2.75 from -50 to -40 dBm, floor 35 dB down);
+       tests/test_measure.py; sign-off iip3.
+     - Fixed
+   * - D8
+     - S11 has 0.55 dB of margin before extraction.
+     - Serious
+     - Sizer target S11 at most -10 dB at every corner on the drawn core's model.
+     - runs/size.md; sign-off s11_band on the extracted core.
+     - Fixed (see the results table)
+   * - D9
+     - ``make calibrate`` never prints its final code.
+     - Minor
+     - The target reads the code from the bench's post log and fails when there is none.
+     - ``make calibrate``.
+     - Fixed
+   * - P1
+     - 1 nH against 20 pF of plain MIM decoupling resonates at 1.1 GHz: K 0.92.
+     - Serious
+     - Damping leg of 6.7 ohm rppd in series with 20 pF of MIM beside 20 pF plain (ip/decap.sp).
+     - Sign-off k_stability at every corner with the package in the fixture.
+     - Fixed
+   * - P2
+     - The calibration budget could not close: 1 mV a step exceeds the weak-inversion limit.
+     - Serious
+     - Budget as a root sum of +-0.4 dB; ripple share 0.5 LSB.
+     - As D2, D5 and D6.
+     - As D2, D5 and D6
+   * - P3
+     - The gain range contradicted the step law and the DAC's headroom.
+     - Serious
+     - Codes 3 to 22; replica diode and M1 at half the current density.
+     - runs/size.md; runs/blocks/bias_dac_dc_slow_hot.txt (95 mV beyond Vdsat at code 31).
+     - Fixed
+   * - P4
+     - A dead band of a fraction of a step fails a working comparator; the latch takes up to
+       11 ns.
+     - Serious
+     - As D3; the latch resolves one LSB within 15 ns at slow_hot.
+     - benches/blocks/latch_resolve.sp: 6.06 ns at slow_hot for 0.3 mV.
+     - Fixed
+   * - P5
+     - Magic extracts a device a finger: CI near 50 minutes.
+     - Serious
+     - M2 and the DAC's switches on wider fingers; the project's own extracted netlist with
+       equal fingers merged as m= (layout/merge.py), which signoff takes as ``extracted``.
+     - One calibration transient at typical: schematic 162.6 s, Magic's netlist 343.7 s,
+       merged 168.9 s (core); DAC merged 2:46 against schematic 2:41.
+     - Fixed

@@ -1,3 +1,6 @@
+* ---------------------------------------------------------------------------------------
+* alfselfcal.sp  the whole IP, the top that benches include
+* ---------------------------------------------------------------------------------------
 * alfselfcal: the whole IP, hand-written. Not a sign-off cell: benches .include it.
 *
 * rfin, rfout  RF ports (bond pads with the kit's 2 kV ESD diodes; 50 ohm outside)

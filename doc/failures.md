@@ -92,3 +92,55 @@ each block. Runs named here are recorded under runs/.
     13 +- 1.4 dB (10.65 and 11.37 dB: runs/r6-nominal-code.md). Fix: not made yet; the
     sizer is to be rerun with the measured load (open, signoff/pending r6_nominal_spread).
     The binding rows hold after calibration.
+
+## Corners and layout (second cut)
+
+22. **The core's gain range did not cover the corners.** With the real detector at rfout and the
+    package's 1 nH in the deck, the first cut's sizing spread S21 at code 10 over 3.47 dB
+    (9.98 dB at slow_cold to 13.45 dB at fast_hot), so slow_cold could not reach 13 dB below
+    code 22. Fix: the sizer takes S21 at codes 3, 10 and 22 at the five corners and holds
+    code 3 at most 12.85 dB and code 22 at least 13.15 dB at each (runs/size.md: spread 2.07 dB).
+23. **Extraction took about 0.9 dB of S21.** The schematic written with ng fingers carries the
+    kit's pre-layout estimate (outer gate fringe divided by ng, longer overlap); the extracted
+    row is finger by finger with pre_layout=0 and its own wiring. The in-circuit sweep read
+    12.11 dB at code 10 extracted against 13.05 dB on the schematic at typical. Fix: the
+    sizer's copy of the core writes M1 and M2 as the extraction reads them (one finger, m
+    copies, shared-row junctions, pre_layout=0) and adds the extracted wiring above 3 fF; it then
+    read 12.13 dB against the extraction's 12.11 dB. Writing the schematic itself in that form
+    was tried first and read 1.0 dB below the extraction in the core's bench, since
+    pre_layout=1 then adds the fringe estimate to every finger.
+24. **A re-sizing shorted rfout to vdd and vss in the drawn core.** With fewer M1 fingers the
+    ring narrowed, Cg2 moved left and its Metal5 bottom plates touched Ctap's. Fix: Ctap is
+    placed clear of Cg2, and the script stops if it no longer fits under ld's riser.
+25. **Summed-width merging distorts the extracted core.** One instance with the summed w and ng
+    had 149 fF of gate capacitance on M1 where its fingers have 228 fF (slow_hot), moved S11 by
+    3.4 dB and calibrated at code 7 instead of 24. Fix: equal fingers become one instance with
+    m= (layout/merge.py), which matched the finger-by-finger netlist within 0.003 dB of S11.
+26. **Layout rule slips in the core** (the kit's DRC): a 10 pF MIM above the largest single
+    MIM (MIM.g, split in two halves); gate contacts 15 nm beyond the poly bar (Cnt.g); Via1
+    of the gate strap against the via stack (V1.b); TopVia2 enclosure inside a large MIM's
+    TopMetal1 plate (TV2.c); cuts snapped one by one to 0.905 um (TV2.a/b). Each fixed in
+    layout/lna_core.py.
+27. **M1's gate strap above the row coupled 23 fF to the M1-M2 node**, costing about 1 dB of
+    S11 and 0.8 dB of S21. Fix: the gate bar below the row on the source side (3.9 fF).
+28. **Magic's netlist doubled a calibration transient.** 202 DAC devices (72 switch fingers of
+    4 um and 36 shorted dummies) took 5:33 against 2:45. Fix: switch fingers up to 16 um and
+    the merged netlist (2:46).
+29. **Facing wide lines were missed by the own spacing measure** (klayout.db's default
+    shielding hides a wide line's neighbour behind its own edges). Fix: shielding off, with
+    merged markers so that one space counts once.
+
+## Calibration loop and measures (second cut)
+
+30. **IM3 read 2 dB high from linear resampling.** Resampling 10 ps steps linearly onto the
+    DFT grid put a 2 dB error on an IM3 80 dB below its tones. Fix: a cubic spline through the
+    simulator's steps (tests/test_measure.py).
+31. **The two-tone level sat where the IM3 slope is 2.4.** From -35 to -20 dBm a tone the
+    slope was 2.35; from -50 to -40 dBm it is 2.8 with the one-tone floor 35 dB down
+    (runs/iip3-sweep.md). Fix: the sign-off iip3 bench takes -40 dBm a tone with a 3 ps step.
+32. **The detector's gate feed settled with Rb*Cc = 26 ns.** The follower's nonlinear gate
+    capacitance rectifies the tone into the gate's DC. Fix: Rb 2 kohm; the step at det in the
+    top-level run rose from 0.44 to 0.52 mV a code.
+33. **det - ref was 0.75 LSB from its final value at the strobe** after a forced 8-code step at
+    slow_cold (benches/runs/r7_settle.sp): the hold node's time constant was 8.5-9 ns, most of
+    its ~2 pF the preamp's 450 um2 input pair and its Miller capacitance.
