@@ -21,7 +21,7 @@
 * runs/det_thr.md): det = ref, decided by the latch, at an 80.05 mV tone at rfout, which is
 * S21 = 13 dB plus half a gain step (13.065 dB) at -25 dBm into 50 ohm. It is negative
 * because a PMOS follower's det falls as the amplitude rises (ip/peak_det.sp).
-.param vdb=0.25 vthr_off=-0.03295
+.param vdb=0.25 vthr_off=-0.032675
 .param vthr={vdb+vthr_off}
 
 Vsup vsup 0 {vdd}

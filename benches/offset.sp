@@ -19,7 +19,7 @@
 * point at either end of the range, prints no figure (the check then fails).
 *
 * trip_mv   = vthr - vdb at the trip point, mV
-* offset_mv = trip_mv - trip_typ_mv, where trip_typ_mv = -14.5136 mV is this bench's own result
+* offset_mv = trip_mv - trip_typ_mv, where trip_typ_mv = -14.4660 mV is this bench's own result
 *             at typical with no mismatch (recorded in runs/det_offset.md)
 
 .param vdb=0.25
@@ -83,7 +83,7 @@ end
 if $bad = 0
   if ends = 0
     let trip_mv = trip
-    let offset_mv = trip - (-14.5136)
+    let offset_mv = trip - (-14.4660)
     print trip_mv
     print offset_mv
   else

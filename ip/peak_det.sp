@@ -27,8 +27,9 @@
 * shunt load that the core's output tap absorbs, not a loss in the divider Cc/(Cc+Cgg).
 XCc g in cap_cmim w=40u l=40u
 XCc_bp in vss cparasitic c=240f
-* gate feed ~10 kohm (38 squares): >> 1/(2*pi*2.14 GHz*Cc) = 31 ohm; no DC flows in it.
-XRb vdb g vss rppd w=0.5u l=19u
+* gate feed 2 kohm, >> 1/(2*pi*2.14 GHz*Cc) = 31 ohm: the follower's nonlinear gate capacitance
+* rectifies the tone into the gate's DC, which settles with Rb*(Cc + Cgg) (5 ns here)
+XRb vdb g vss rppd w=0.5u l=3.6u
 XCw_g g vss cparasitic c=10f
 
 * ---- Followers: one device geometry, W=100u L=0.5u (50 um2), Cgg ~0.21 pF at rfout.

@@ -1,6 +1,6 @@
 * preamp: resistor-loaded differential preamplifier (alfselfcal), hand-written.
 *
-* Ports: inp inn    inputs (from peak_det: ref to inp, det to inn; 0.5-0.7 V common mode)
+* Ports: inp inn    inputs (from peak_det: ref to inp, det to inn; 0.45-0.70 V common mode)
 *        outp outn  outputs, outp - outn = A*(inp - inn), A = 8.2-11 over corners; 0.90 V
 *                   common mode at typical (0.66-1.11 V), which the sa_latch's NMOS pair takes
 *        vbn        gate of the bias's diode-connected sg13_lv_nmos w=4u l=2u at 10 uA (PTAT)

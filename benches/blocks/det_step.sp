@@ -1,14 +1,22 @@
-* det_step: a code step seen by the detector and preamp (review R7): the tone at in steps up
-* by one LSB (0.13 dB) at t0 = 100 ns (at a zero crossing; a step in the core's bias settles in
-* <= 3 ns, so a sharp step is the worst case); det - ref and outp - outn, each averaged over
-* 4 RF periods (1.869 ns), are read just before t0, at t0 + 21 ns and at t0 + 80 ns (final).
-* Prints err_det_lsb and err_pre_lsb: |value(t0+21n) - final| / |final - before|, to be
-* <= 0.1; and step_det_mv, step_pre_mv (final - before).
+* det_step: a code step seen by the detector and preamp (review R7, S1)
+* ---------------------------------------------------------------------------------------
+* det_step.sp  code step at the hold nodes and the preamp
+* ---------------------------------------------------------------------------------------
+* The tone at in (80 mV) steps by nstep codes of 0.13 dB at t0 = 100 ns (at a zero crossing;
+* nstep = 8 the settling case, 1 the conversion case, negative a step down). A step in the
+* core's bias settles in <= 3 ns, so a sharp step is the worst case. det - ref and outp - outn
+* are averaged over five whole periods of the tone just before t0, t0 + 5, 10 and 25 ns (the
+* strobe) and over the last twenty periods before 200 ns (final). Prints:
+*   err_det_lsb, err_pre_lsb  |value(t0+25n) - final| in codes (nstep*error/step), <= 0.1
+*   tau_det_ns                det's time constant from the residues at t0 + 5 and 10 ns
+*   lsb_det_mv                det - ref moved per code (final - before)/nstep
+*   dref_mv                   det - ref before the step: 0 at the trip amplitude
+*   a_gate_mv, a_in_mv        the tone's amplitude on the follower's gate and at in
 * Plain deck: prepend the kit's corner header and .include ip/peak_det.sp, ip/preamp.sp,
 * ip/sa_latch.sp and the kit's standard cells (python -m alfselfcal.blockrun does it).
 * Threshold dthr and the level a_src (80 mV at in) as in det_thr; the latch is held in reset
 * (clk high) as the preamp's load.
-.param vdb=0.25 dthr=-0.03295 a_src=0.08115 t0=100n nstep=8
+.param vdb=0.25 dthr=-0.032675 a_src=0.08152 t0=100n nstep=8
 Vsup vdd 0 {vdd}
 Bin vdd nbias I = 10u*(temper+273.15)/300.15
 XDn nbias nbias 0 0 sg13_lv_nmos w=4u l=2u ng=1
@@ -35,13 +43,16 @@ let dp = v(outp) - v(outn)
 * five whole periods of the tone before each instant
 let w = 5/2.14e9
 let ta = t0 - w
-let tb = t0 + 15n - w
-let tb2 = t0 + 15n
+let tb = t0 + 10n - w
+let tb2 = t0 + 10n
+let ta5 = t0 + 5n - w
+let tb5 = t0 + 5n
 let tc = t0 + 25n - w
 let tc2 = t0 + 25n
 let td = 200n - 20*w
 meas tran d0 avg dd from=$&ta to=$&t0
-meas tran d15 avg dd from=$&tb to=$&tb2
+meas tran d5 avg dd from=$&ta5 to=$&tb5
+meas tran d10 avg dd from=$&tb to=$&tb2
 meas tran d25 avg dd from=$&tc to=$&tc2
 meas tran d2 avg dd from=$&td to=200n
 meas tran gmax max v(xdet.g) from=$&ta to=$&t0
@@ -51,10 +62,10 @@ meas tran imin min v(in) from=$&ta to=$&t0
 meas tran p0 avg dp from=$&ta to=$&t0
 meas tran p25 avg dp from=$&tc to=$&tc2
 meas tran p2 avg dp from=$&td to=200n
-let err_det_lsb = nstep*abs(d25 - d2)/abs(d2 - d0)
-let err_pre_lsb = nstep*abs(p25 - p2)/abs(p2 - p0)
-let tau_det_ns = 10/ln(abs(d15 - d2)/abs(d25 - d2))
-let lsb_det_mv = 1000*abs(d2 - d0)/nstep
+let err_det_lsb = abs(nstep)*abs(d25 - d2)/abs(d2 - d0)
+let err_pre_lsb = abs(nstep)*abs(p25 - p2)/abs(p2 - p0)
+let tau_det_ns = 5/ln(abs(d5 - d2)/abs(d10 - d2))
+let lsb_det_mv = 1000*abs(d2 - d0)/abs(nstep)
 let dref_mv = 1000*d0
 let a_gate_mv = 1000*(gmax - gmin)/2
 let a_in_mv = 1000*(imax - imin)/2

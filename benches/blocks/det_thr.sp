@@ -5,7 +5,7 @@
 * Target (R9): S21 = 13 dB + half a step (0.065 dB) at -25 dBm from 50 ohm:
 * P(rfout) = -11.935 dBm -> a_in = sqrt(2*50*10^(-1.1935)*1e-3) = 80.02 mV peak.
 * The tone comes from 2*a_src through 50 ohm into in, which has 50 ohm to vss (the port's
-* load); a_src = 81.15 mV gives a_in = 80.0 mV with the detector's load (printed: a_in_mv,
+* load); a_src = 81.52 mV gives a_in = 80.0 mV with the detector's load (printed: a_in_mv,
 * half the peak-to-peak at in over the last 4 RF periods). The chain runs as at the top:
 * preamp and latch, clocked at 20 MHz (0.5 ns edges, 50 ohm, kit buffer).
 * Bisection on vthr - vdb over -120..0 mV, 15 steps; each step a 100 ns transient from the
@@ -14,7 +14,7 @@
 * Prints thr_mv; then, at that threshold with the latch held, det averaged over 4 RF
 * periods for a_in and for a_in*10^(0.13/20) (one LSB near nominal): det_lsb_mv, and the
 * ripple at det (peak-to-peak), ripple_mv.
-.param vdb=0.25 dthr=-0.05 a_src=0.08115 ph=0
+.param vdb=0.25 dthr=-0.05 a_src=0.08152 ph=0
 Vsup vdd 0 {vdd}
 Bin vdd nbias I = 10u*(temper+273.15)/300.15
 XDn nbias nbias 0 0 sg13_lv_nmos w=4u l=2u ng=1
@@ -35,6 +35,7 @@ Xpre ref det outp outn nbias pbias vdd 0 preamp
 Xlat outp outn clk q qb vdd 0 sa_latch
 Xbq qbuf q vdd 0 sg13g2_buf_1
 .options method=gear reltol=1e-4
+.csparam asrc={a_src} phc={ph}
 .save v(in) v(det) v(ref) v(q) v(vdd)
 .control
 set lo = -120000
@@ -78,8 +79,8 @@ let ripple_mv = 1000*detpp
 print a_in_mv
 print ripple_mv
 set det0s = "$&det0"
-let a2 = 2*0.08115*10^(0.13/20)
-alter @vrf[sin] = [ 0 $&a2 2.14e9 ]
+let a2 = 2*asrc*10^(0.13/20)
+alter @vrf[sin] = [ 0 $&a2 2.14e9 0 0 $&phc ]
 tran 1p 40n 0 10p
 meas tran det1 avg v(det) from=38.131n to=40n
 let det_lsb_mv = 1000*($det0s - det1)

@@ -1,16 +1,16 @@
-* det_trip: the detector's trip amplitude at a fixed threshold (review R4), decided by the
-* latch as at the top. Run at -40, 27 and 125 C (typical process, 1.2 V); each within
-* 0.25 dB of the 27 C value. Plain deck: prepend the kit's corner header (its .temp set to
-* the run's temperature) and .include ip/peak_det.sp, ip/preamp.sp, ip/sa_latch.sp and the
-* kit's standard cells (python -m alfselfcal.blockrun --temp does it).
+* det_trip: the detector's trip amplitude at a fixed threshold (review R4, D6), decided by
+* the latch as at the top. Run at the five corners (and at typical with --temp); each within
+* 0.2 dB of typical's. Plain deck: prepend the kit's corner header and .include
+* ip/peak_det.sp, ip/preamp.sp, ip/sa_latch.sp and the kit's standard cells
+* (python -m alfselfcal.blockrun does it).
 * Threshold vthr - vdb = dthr, derived once at typical by det_thr (R9), one value at every
 * temperature; vbn/vbp PTAT (10 uA x T/300.15 K) as at the top.
 * The tone comes from 2*a through 50 ohm into in, with 50 ohm to vss (the port's load).
-* Bisection on the tone's level over -3..+3 dB around a_src (81.15 mV: 80.0 mV at in), 14
+* Bisection on the tone's level over -3..+3 dB around a_src (81.52 mV: 80.0 mV at in), 14
 * steps; each step a 100 ns transient, q read after the strobes at 25 and 75 ns; q = 1
 * (above threshold) -> the trip is below the step's level. Prints trip_ain_mv (amplitude at
 * in at the trip, from a 40 ns run with the latch held) and trip_db = 20*log10(trip_ain_mv/80.02).
-.param vdb=0.25 dthr=-0.03295 a_src=0.08115
+.param vdb=0.25 dthr=-0.032675 a_src=0.08152
 Vsup vdd 0 {vdd}
 Bin vdd nbias I = 10u*(temper+273.15)/300.15
 XDn nbias nbias 0 0 sg13_lv_nmos w=4u l=2u ng=1
@@ -31,6 +31,7 @@ Xpre ref det outp outn nbias pbias vdd 0 preamp
 Xlat outp outn clk q qb vdd 0 sa_latch
 Xbq qbuf q vdd 0 sg13g2_buf_1
 .options method=gear reltol=1e-4
+.csparam asrc={a_src}
 .save v(in) v(det) v(ref) v(q) v(vdd)
 .control
 set lo = -3000
@@ -39,7 +40,7 @@ set bad = 0
 repeat 14
   let m = ($lo + $hi)/2
   set mid = "$&m"
-  let a2 = 2*0.08115*10^(m/20000)
+  let a2 = 2*asrc*10^(m/20000)
   alter @vrf[sin] = [ 0 $&a2 2.14e9 ]
   tran 1p 100n 0 10p
   let qe = v(q)[length(v(q)) - 1]
@@ -60,7 +61,7 @@ if $bad = 1
   echo "latch output undecided in a search step"
 end
 let m = ($lo + $hi)/2
-let a2 = 2*0.08115*10^(m/20000)
+let a2 = 2*asrc*10^(m/20000)
 alter @vrf[sin] = [ 0 $&a2 2.14e9 ]
 alter @vclk[pulse] = [ $vddv $vddv 1 1n 1n 1 2 ]
 tran 1p 40n 0 10p

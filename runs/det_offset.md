@@ -12,7 +12,7 @@ Run time: ~15 s a run on one core.
 
 | corner | trip_mv |
 |---|---|
-| typical | -14.514 (written in the deck as trip_typ_mv) |
+| typical | -14.514 (first cut; -14.466 in `signoff sim signoff/alfselfcal.toml offset --corner typical --samples 0` of 2026-12-24 10:40 UTC with Rb at 2 kohm, now written in the deck as trip_typ_mv) |
 | slow_cold | -11.086 |
 | slow_hot | -19.516 |
 | fast_cold | -11.265 |
