@@ -59,7 +59,7 @@ The table holds every finding in the order in which it was raised.
      - Serious
      - Ratioed replica (density ratio fitted to this detector's law).
      - Detector trip amplitude over the five corners (runs/det_trip.md).
-     - See signoff/pending (r4_trip_temperature) until the redesigned detector's run is recorded
+     - Open: -0.263 dB at -40 C (signoff/pending r4_trip_temperature)
    * - R5
      - Detector and preamp levels do not fit 1.08 V.
      - Serious
@@ -80,7 +80,7 @@ The table holds every finding in the order in which it was raised.
      - Hold-node time constant at most 2.5 ns; preamp pole; the whole chain within 0.1 LSB
        at the strobe.
      - benches/runs/r7_settle.sp (forced 8-code step at the top, tone on); det_step.
-     - Open: 0.75 LSB at slow_cold in the first run (signoff/pending r7_settling)
+     - Open: 0.75 LSB at slow_cold (signoff/pending r7_settling); the short-follower attempt met it but lost the offset row (runs/attempts/short-followers)
    * - R8
      - The latch's offset and the preamp's loads were left out of the offset budget.
      - Serious
@@ -134,14 +134,14 @@ The table holds every finding in the order in which it was raised.
        supply network and the drawn core's devices and wiring in its deck.
      - runs/size.md; the cal bench's sweep at every corner (sign-off); ``make
        mismatch-slow`` (10 samples at slow_cold).
-     - Sizer: spread 2.07 dB at code 10, every corner's best code within 3 to 22
+     - Sizer: spread 2.07 dB at code 10, every corner's best code within 3 to 22; the slow-corner mismatch record is not made yet (signoff/pending mismatch_slow)
    * - D2
      - 2.14 GHz is 107 periods of the 20 MHz clock: every strobe samples the ripple at one
        phase.
      - Serious
      - The trip over the tone's phase is recorded and the residue designed down.
      - det_thr with the tone's phase as a parameter, four phases at typical and slow_hot.
-     - signoff/pending (d2_ripple_phase) until recorded
+     - Open: 0.66 code at typical, 0.28 code at slow_hot (runs/blocks/det_thr_*_ph*.txt; signoff/pending d2_ripple_phase)
    * - D3
      - decision_errors ignores margins below 2 mV and reads q 5 ns after the strobe.
      - Serious
@@ -156,8 +156,8 @@ The table holds every finding in the order in which it was raised.
      - M2's gate fed through 1 kohm rppd with 10 pF of local MIM; the fixture feeds vdd
        through 1 nH and 0.1 ohm; damped decoupling (P1).
      - Sign-off K and Delta at codes 0, 31 and the calibrated code with the package; a
-       recorded run with 0.2 nH of extra ground return (runs/ground-return.md).
-     - Fixed in the circuit; run in runs/ground-return.md
+       recorded run with 0.2 nH of extra ground return (the fixture's lgnd).
+     - Fixed in the circuit; the ground-return run is not made yet (signoff/pending ground_return)
    * - D5
      - The detector moves 0.53 mV a step: 3 sigma of offset is 2.9-3.9 LSB.
      - Serious
@@ -169,7 +169,7 @@ The table holds every finding in the order in which it was raised.
      - Serious
      - Trip characterised over the five corners; the one threshold centred.
      - Sign-off row function at every corner; det_trip.
-     - signoff/pending (d6_trip_corners) until recorded
+     - Open (signoff/pending d6_trip_corners)
    * - D7
      - IIP3 measured near the transient's floor, IM3 slope 2.4 and 1.6.
      - Minor for the row, serious for the datasheet

@@ -144,3 +144,18 @@ each block. Runs named here are recorded under runs/.
 33. **det - ref was 0.75 LSB from its final value at the strobe** after a forced 8-code step at
     slow_cold (benches/runs/r7_settle.sp): the hold node's time constant was 8.5-9 ns, most of
     its ~2 pF the preamp's 450 um2 input pair and its Miller capacitance.
+34. **Short follower units lost the offset row.** Units of 75u/0.18u (detector 4, replica 7,
+    2.4 pF hold caps) settled an 8-code step to 0.02-0.06 code and converted at 82-87 % of the
+    weak-inversion limit against the gate amplitude, but the chain's offset sigma rose to
+    0.601 mV at typical and 0.752, 0.773 and 1.016 mV at slow_hot, fast_cold and fast_hot
+    (runs/attempts/short-followers). Two variants (6 and 14 units with 3.75 pF; l=0.25u) read
+    0.904 and 0.800 mV at fast_hot. They also cut the preamp tail's margin to 69-90 mV at the hot
+    corners unless vdb rose to 0.30 V. Not adopted: the first cut's followers stay, with Rb at
+    2 kohm; settling and conversion stay open (signoff/pending r7_settling, s1_offset_budget).
+35. **A wider preamp pair (900u/0.5u) slowed the chain.** Its Miller capacitance left 0.157 and
+    0.339 code at slow_cold and the pole at 2.1-2.9 ns. Rejected.
+36. **A wider detector (400u/0.25u) loaded its own gate**: the gate kept 64-67 mV of the 80 mV
+    tone and the step fell to 0.39 mV at fast_hot. Rejected.
+37. **The detector benches' source level was set for a lighter load.** With Rb at 2 kohm the
+    tone at `in` read 79.41 mV, not 80.02 mV. Fix: a_src 81.52 mV (a_in 80.03 mV), from which the
+    threshold -32.675 mV was re-derived (runs/blocks/det_thr_typical_ph0.txt).
