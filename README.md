@@ -40,7 +40,47 @@ The drawn cells are shown below (PNG from doc/layout_lna_core.py and doc/layout_
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from the whole `signoff run signoff/alfselfcal.toml` in `.ci/run` on a
+clean clone with an empty HOME (2026-12-24, 36 minutes on 8 cores), unless the row says
+otherwise. lna_core and bias_dac were simulated on their extracted layouts (equal fingers merged),
+peak_det, preamp and sa_latch on schematic transistors with estimated wire loads, at the five
+corners (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each bench at
+the code that the circuit chose in its own calibration transient. In that run one of the 30
+offset samples stopped on 'timestep too small'; the offset bench now sets gmin 1e-11 and its
+figure comes from `signoff sim signoff/alfselfcal.toml offset --corner typical --samples 30`.
+The model, logic bench and flow rows are not built yet (signoff/pending).
+
+| row | limit | typical | worst over corners (where) | status |
+|---|---|---|---|---|
+| S21 lowest in band, calibrated | >= 11.5 dB | 12.81 dB | 12.30 dB (slow_cold) | met |
+| S21 highest in band, calibrated | <= 14.5 dB | 13.11 dB | 13.11 dB (typical) | met |
+| S11 worst in band | <= -8 dB | -13.47 dB | -10.05 dB (fast_hot) | met |
+| NF at 2.14 GHz (.noise, source at 290 K) | <= 4.5 dB | 2.61 dB | 3.34 dB (fast_hot) | met |
+| IIP3, two tones of -40 dBm at 2.13/2.15 GHz after done | >= -12 dBm | -3.70 dBm | -5.59 dBm (fast_cold) | met |
+| Rollett K, 0.1-10 GHz, codes 0, 31, calibrated | > 1 | 3.08 | 2.63 (fast_hot) | met |
+| abs(Delta), same | < 1 | 0.933 | 0.937 (fast_cold) | met |
+| calibration time after release | <= 500 ns | 303.1 ns | 303.3 ns (slow_cold) | met |
+| calibrated code against the sweep's best | <= 6 LSB | 0 LSB | 4 LSB (slow_cold) | met |
+| same, 10 mismatch samples at typical | <= 6 LSB, <= 500 ns | 0-1 LSB, 303.1 ns | 1 LSB | met |
+| power after calibration, 1.2 V 27 C | <= 13 mW | 6.73 mW | (typical only) | met |
+| offset sigma, 30 samples at typical (signoff sim, see above) | <= 0.7 mV | 0.510 mV | (typical only) | met |
+| function: band-centre S21 at the chosen code | 11.5-14.5 dB | 12.97 dB | 12.52 dB (slow_cold) | met |
+| decision errors (project row) | 0 | 0 | 0 | met |
+| offset trip point with no RF (project row) | -21.6 to -9.0 mV | -14.47 mV | -19.49 mV (slow_hot) | met |
+| offset sigma, 10 samples at each corner (project row) | <= 0.7 mV | 0.582 mV | 0.691 mV (fast_hot) | met |
+| LU.b, own measure on both drawn cells | <= 20 um | 8.0 um | | met |
+| wide-line spacing, own measure | 0 | 0 | | met |
+| planted faults (layout ties, preamp load) | caught | 2 of 2 | | met |
+| lna_core alone: S11 at nominal bias, extracted (`signoff run signoff/lna_core.toml`) | <= -8 dB | -14.21 dB | -10.64 dB (fast_hot) | met; DRC and LVS clean |
+| bias_dac alone: DNL over 32 codes, extracted (`signoff run signoff/bias_dac.toml`) | <= 0.5 LSB | 0.036 LSB | 0.054 LSB (fast_hot) | met; DRC and LVS clean |
+| model, logic bench and flow | | | | not built (pending) |
+| stretch: S11 <= -10 dB | | -13.47 dB | -10.05 dB (fast_hot) | met (gates nothing) |
+| stretch: NF <= 3.0 dB at typical | | 2.61 dB | | met (gates nothing) |
+| stretch: gain step near the chosen code | | 0.152 dB | 0.127-0.181 dB | printed |
+
+Budgets and review runs still open (detector settling, conversion, trip over corners, ripple
+phase, and the records not made yet) are listed with their figures in signoff/pending and in the
+design review table (doc/design_review.rst).
 
 ## 3. Set-up on a fresh machine
 
