@@ -46,8 +46,10 @@ otherwise. lna_core and bias_dac were simulated on their extracted layouts (equa
 peak_det, preamp and sa_latch on schematic transistors with estimated wire loads, at the five
 corners (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each bench at
 the code that the circuit chose in its own calibration transient. In that run one of the 30
-offset samples stopped on 'timestep too small'; the offset bench now sets gmin 1e-11 and its
-figure comes from `signoff sim signoff/alfselfcal.toml offset --corner typical --samples 30`.
+offset samples stopped on 'timestep too small'. The offset bench now sets gmin 1e-11, and a
+second clean-clone run of `.ci/run` (22 minutes) gave offset sigma 0.510 mV over the 30 samples
+and ended SIGNOFF OPEN for alfselfcal (only the rows in signoff/pending failed) and SIGNOFF PASS
+for lna_core and bias_dac, whose rows below come from it.
 The model, logic bench and flow rows are not built yet (signoff/pending).
 
 | row | limit | typical | worst over corners (where) | status |
@@ -63,7 +65,7 @@ The model, logic bench and flow rows are not built yet (signoff/pending).
 | calibrated code against the sweep's best | <= 6 LSB | 0 LSB | 4 LSB (slow_cold) | met |
 | same, 10 mismatch samples at typical | <= 6 LSB, <= 500 ns | 0-1 LSB, 303.1 ns | 1 LSB | met |
 | power after calibration, 1.2 V 27 C | <= 13 mW | 6.73 mW | (typical only) | met |
-| offset sigma, 30 samples at typical (signoff sim, see above) | <= 0.7 mV | 0.510 mV | (typical only) | met |
+| offset sigma, 30 samples at typical (second run) | <= 0.7 mV | 0.510 mV | (typical only) | met |
 | function: band-centre S21 at the chosen code | 11.5-14.5 dB | 12.97 dB | 12.52 dB (slow_cold) | met |
 | decision errors (project row) | 0 | 0 | 0 | met |
 | offset trip point with no RF (project row) | -21.6 to -9.0 mV | -14.47 mV | -19.49 mV (slow_hot) | met |

@@ -28,3 +28,9 @@ is .sp at one frequency.
 
 CI's verdict in that run: SIGNOFF OPEN (exit 0); what failed stands in signoff/pending.
 Why the earlier whole run took longer was not looked into (other runs may have shared the cores).
+
+## Second cut, drawn cells extracted (2026-12-24)
+
+`.ci/run` on a clean clone with an empty HOME, 8 cores: 36 minutes for a run that failed one
+offset sample ('timestep too small'), then 1344 s (22.4 minutes) for the run with gmin 1e-11 in
+the offset bench, exit 0. The iip3 bench's 3 ps step takes about 9 minutes a corner.
