@@ -18,7 +18,8 @@
 .param code_mode=0 code_set=16
 * Detector levels: vdb biases the PMOS followers' gates. The threshold vthr - vdb is one
 * value at every corner, derived once at typical (review R9; benches/blocks/det_thr.sp,
-* runs/det_thr.md): det = ref, decided by the latch, at an 80.05 mV tone at rfout, which is
+* runs/blocks/det_thr_typical_ph0.txt): det = ref, decided by the latch, at an 80.03 mV tone at
+* rfout, which is
 * S21 = 13 dB plus half a gain step (13.065 dB) at -25 dBm into 50 ohm. It is negative
 * because a PMOS follower's det falls as the amplitude rises (ip/peak_det.sp).
 .param vdb=0.25 vthr_off=-0.032675

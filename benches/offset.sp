@@ -46,8 +46,9 @@ Xlat outp outn clk q qb vdd 0 sa_latch
 * the logic's input buffer as the latch's load at the top
 Xbq qbuf q vdd 0 sg13g2_buf_1
 
-* gmin 1e-11: with the default, two of 30 mismatch samples stopped on 'timestep too small' at
-* nbias in every search step; with 1e-11 all 30 ran (sigma 0.510 mV, nominal trip unchanged)
+* gmin 1e-11: with the default, one of 30 mismatch samples stopped on 'timestep too small' at
+* nbias in every search step (sample 16 in one run, sample 10 in another with bias-line caps
+* added); with 1e-11 all 30 ran (sigma 0.510 mV, nominal trip unchanged)
 .options method=gear reltol=1e-4 gmin=1e-11
 .save v(q) v(vdd)
 

@@ -59,7 +59,7 @@ The table holds every finding in the order in which it was raised.
      - Serious
      - Ratioed replica (density ratio fitted to this detector's law).
      - Detector trip amplitude over the five corners (runs/det_trip.md).
-     - Open: -0.263 dB at -40 C (signoff/pending r4_trip_temperature)
+     - Open: -0.263 dB at -40 C, first cut with Rb at 10 kohm (signoff/pending r4_trip_temperature)
    * - R5
      - Detector and preamp levels do not fit 1.08 V.
      - Serious
