@@ -133,8 +133,8 @@ The table holds every finding in the order in which it was raised.
        12.85 dB and at code 22 at least 13.15 dB at every corner, with the detector, the
        supply network and the drawn core's devices and wiring in its deck.
      - runs/size.md; the cal bench's sweep at every corner (sign-off); ``make
-       mismatch-slow`` (10 samples at slow_cold).
-     - Sizer: spread 2.07 dB at code 10, every corner's best code within 3 to 22; the slow-corner mismatch record is not made yet (signoff/pending mismatch_slow)
+       mismatch-slow`` (10 samples at slow_cold; the sign-off row cal_code_mismatch_slow).
+     - Fixed: sizer spread 2.07 dB at code 10, every corner's best code within 3 to 22; at slow_cold the 10 mismatch samples land 2 to 5 LSB from the best code (runs/mismatch-slow.md), now the project row cal_code_mismatch_slow
    * - D2
      - 2.14 GHz is 107 periods of the 20 MHz clock: every strobe samples the ripple at one
        phase.
@@ -157,7 +157,7 @@ The table holds every finding in the order in which it was raised.
        through 1 nH and 0.1 ohm; damped decoupling (P1).
      - Sign-off K and Delta at codes 0, 31 and the calibrated code with the package; a
        recorded run with 0.2 nH of extra ground return (the fixture's lgnd).
-     - Fixed in the circuit; the ground-return run is not made yet (signoff/pending ground_return)
+     - Fixed: with 0.2 nH K falls to 1.08 (typical) and 1.13 (fast_hot) at 10 GHz and S11 to -12.30 and -9.85 dB (runs/ground-return.md); every binding row holds
    * - D5
      - The detector moves 0.53 mV a step: 3 sigma of offset is 2.9-3.9 LSB.
      - Serious

@@ -80,9 +80,17 @@ The model, logic bench and flow rows are not built yet (signoff/pending).
 | stretch: NF <= 3.0 dB at typical | | 2.61 dB | | met (gates nothing) |
 | stretch: gain step near the chosen code | | 0.152 dB | 0.127-0.181 dB | printed |
 
+Four records made outside CI complete the picture. runs/crossings.md holds the cal, offset,
+sparam and DAC benches at the four crossings of the ranges: every binding row holds, and the
+stretch S11 row misses at slow devices with fast passives, hot (-9.60 dB). runs/mismatch-slow.md
+holds the 10 mismatch samples at slow_cold (code error 2 to 5 LSB), now the project row
+cal_code_mismatch_slow. runs/ground-return.md adds 0.2 nH of ground return (K 1.08 at 10 GHz,
+S11 -12.30 dB at typical). runs/extraction-record.md sets the schematic against the extracted
+layout for every binding row at typical and its worst corner.
+
 Budgets and review runs still open (detector settling, conversion, trip over corners, ripple
-phase, and the records not made yet) are listed with their figures in signoff/pending and in the
-design review table (doc/design_review.rst).
+phase) are listed with their figures in signoff/pending and in the design review table
+(doc/design_review.rst).
 
 ## 3. Set-up on a fresh machine
 
@@ -115,7 +123,7 @@ The Makefile's targets are the user's verbs, listed in the following table.
 | `make calibrate CORNER=...` | start-up calibration on transistors; prints the final code |
 | `make layout`, `make extracted` | GDS of the drawn cells into build/gds/, and their extracted netlists with equal fingers merged |
 | `make crossings` | the cal and offset benches at the four crossings of benches/crossings.toml |
-| `make mismatch-slow` | the cal bench's 10 fixed-seed samples at slow_cold |
+| `make mismatch-slow` | the cal bench's 10 fixed-seed samples at slow_cold (the row cal_code_mismatch_slow alone) |
 | `make iip3-sweep` | the two-tone level sweep and the one-tone floor (runs/iip3-sweep.md) |
 | `make test` | what CI runs |
 

@@ -159,3 +159,9 @@ each block. Runs named here are recorded under runs/.
 37. **The detector benches' source level was set for a lighter load.** With Rb at 2 kohm the
     tone at `in` read 79.41 mV, not 80.02 mV. Fix: a_src 81.52 mV (a_in 80.03 mV), from which the
     threshold -32.675 mV was re-derived (runs/blocks/det_thr_typical_ph0.txt).
+38. **S11 missed its stretch row at a hot crossing with fast passives.** -9.60 dB at 2.11 GHz
+    at slow_hot_fastpass (ss, 1.08 V, 125 C, best-case passives), against -10 dB; the input
+    read 44 - j32 ohm, so the input resonance sits above the band when the passives run fast
+    and the devices hot (runs/crossings.md). Every binding row holds there (S11 limit -8 dB).
+    Not mended: a larger series input capacitor or more gate inductance would lower the
+    resonance; the case stays listed (signoff/pending crossings_s11_stretch).
