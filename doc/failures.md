@@ -165,3 +165,44 @@ each block. Runs named here are recorded under runs/.
     and the devices hot (runs/crossings.md). Every binding row holds there (S11 limit -8 dB).
     Not mended: a larger series input capacitor or more gate inductance would lower the
     resonance; the case stays listed (signoff/pending crossings_s11_stretch).
+39. **A cascoded preamp input did not fit 1.08 V at slow_hot.** The stack of tail, pair,
+    cascode and PMOS load needs 0.82 V of Vdsat, 1.22 V with 100 mV margin each, and the
+    resistor load puts the output at 0.648 V: the cascode sat 112 mV into triode
+    (runs/attempts/cascode-preamp). Not adopted; it would need a load with common-mode control.
+40. **A cascode gate fed from a PMOS unit could not reach ~0.95 V at slow_cold**, so the pair
+    kept 43 mV beyond Vdsat. Not mended (the cascode was dropped).
+41. **Cross-coupled neutralising capacitors slowed the preamp.** 181 fF from each input to the
+    opposite output cut the hold node from 2.91 to 1.84 pF at slow_cold and met the block's
+    settling and ripple phase, but the preamp's pole rose to 2.3-3.0 ns, conversion stayed at
+    61-74 %, the top-level step left 0.197 code, and the trip read -0.465 dB at slow_cold
+    (runs/attempts/cascode-preamp). Not adopted.
+42. **The latch's kickback reached the hold nodes through the neutralising capacitors** and
+    moved the threshold by -1.09 mV and the no-RF trip by -0.59 mV. Fix in that attempt: the
+    threshold re-derived (-33.77 mV).
+43. **The 10-sample offset row at the hot corners rides on the draw.** With ideal capacitors
+    in place of the neutralising MIMs, fast_hot read 0.692 mV (first cut 0.691 mV); with
+    cap_cmim, whose own mismatch draw shifts every other device's draw for the same seed, it
+    read 0.871 mV, while 30 samples read 0.679 mV. The chain's true sigma at fast_hot is about
+    0.68 mV against the 0.7 mV row: any netlist change can flip it. Not mended; the follower
+    pair is the largest term.
+44. **An offset sample of the neutralised attempt stopped on 'timestep too small' at nbias**
+    (typical, sample 7), as the first cut did before gmin 1e-11. Cause not found; the attempt
+    was not adopted.
+45. **Dropping the hold MIMs cut conversion to 58 %.** The follower's n-well sits at its source,
+    so its whole gate capacitance couples the tone onto det and the ripple doubles
+    (runs/attempts/hold-node, e1). Raising the bleeds to 40 uA gave 44-46 %: the follower
+    leaves weak inversion (an ideal tone on the gate converts 78.5 % at 20 uA and 67 % at
+    40 uA, typical). Not adopted.
+46. **A narrower, longer preamp pair of the same area kept its input capacitance** (1.94-2.04
+    pF against 2.06 pF): the capacitance follows gate area, about 4 fF/um2. Only a smaller pair
+    helps, at an offset cost.
+47. **Isolated follower wells met conversion and offset but missed the rest** (hold-node
+    attempt h1: each detector unit in its own well, tied to the tone at `in` through a MIM and
+    to det through 2 kohm; detector 2 units on 45 uA, replica 4 on 135 uA; preamp pair 300
+    um2). Conversion 81-91 %, offset sigma 0.375-0.510 mV, but the trip read -0.41 dB at
+    slow_cold and -0.61 dB at slow_hot, the ripple phase 0.83 code at typical, the top-level
+    step 0.350 code, and rfout's load rose to 704 uS. Not adopted. A well fed through 10 kohm
+    left a ~5 ns tail, and coupling the well to the gate slowed the gate's relaxation into it.
+48. **The slow corners trip 0.4-0.6 dB below the fast ones at the same temperature.** No replica
+    density ratio removes this process split (ratio 4/3: -0.64 to +0.29 dB); D6 is a problem of
+    its own, not a ratio setting.
