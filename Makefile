@@ -9,7 +9,7 @@ DRAWN    := lna_core bias_dac
 GDS      := $(DRAWN:%=build/gds/%.gds)
 MERGED   := $(DRAWN:%=build/extracted/%.merged.spice)
 
-.PHONY: all venv rtl size bench calibrate layout extracted crossings mismatch-slow iip3-sweep \
+.PHONY: all venv rtl size bench calibrate model datasheet layout extracted crossings mismatch-slow iip3-sweep \
         test pytest signoff
 all: venv rtl layout extracted
 
@@ -31,6 +31,8 @@ size: venv
 bench: venv rtl layout extracted
 	signoff sim signoff/alfselfcal.toml sparam noise iip3 --corner $(CORNER) --samples 0 \
 	  --out build/bench/$(CORNER)
+	$(PYTHON) -m alfselfcal.touchstone build/bench/$(CORNER)/spec/sparam/$(CORNER) \
+	  build/bench/$(CORNER)/alfselfcal_$(CORNER)
 
 # About 3 minutes on one core: one calibration transient, then S21 at all 32 codes.
 calibrate: venv rtl layout extracted
@@ -38,6 +40,19 @@ calibrate: venv rtl layout extracted
 	@code=$$(sed -n 's/^code = \([0-9][0-9]*\)$$/\1/p' build/calibrate/$(CORNER)/spec/cal/$(CORNER)/post.log | tail -n 1); \
 	  if [ -z "$$code" ]; then echo "calibrate: the run printed no final code"; exit 1; fi; \
 	  echo "final code $$code at $(CORNER)"
+
+# ---- the model: fitted from block runs at a corner, against the whole circuit's calibration
+# (about 4 minutes on one core); the fit is recorded in runs/model/
+model: venv rtl layout extracted
+	signoff sim signoff/alfselfcal.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER)
+	@mkdir -p runs/model
+	@cp build/model/$(CORNER)/spec/model/$(CORNER)/fit.json runs/model/fit_$(CORNER).json
+	@sed -n 's/^s21_gap_db = /model against transistors, calibrated S21 (dB): /p' \
+	  build/model/$(CORNER)/spec/model/$(CORNER)/command.log
+
+# ---- the datasheet: doc/datasheet.md and its plots from the latest sign-off run and runs/
+datasheet: venv
+	$(PYTHON) -m alfselfcal.datasheet $(if $(NOISE_SWEEP),--noise-sweep $(NOISE_SWEEP))
 
 # ---- layout: GDS of the drawn cells, then the extracted netlists with fingers merged
 layout: venv $(GDS)

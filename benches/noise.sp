@@ -3,6 +3,8 @@
 * keep the mismatch draw) and read back at the DAC inputs (review R1): nf_rb.txt. The input
 * port's 50 ohm is noiseless in ngspice, so the input-referred noise is the amplifier's own;
 * `python -m alfselfcal.post noise` takes the source at 290 K (F = 1 + vn^2/(4 k 290 K 50)).
+* A second .noise over 1-4 GHz writes nf_sweep.txt for the datasheet; a sweep of more than
+* one point leaves its integrated noise as the current plot, hence setplot previous.
 .include fixture.sp
 
 .control
@@ -23,4 +25,7 @@ op
 wrdata nf_rb.txt v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0) v(vdd)
 noise v(rfout) Vrf lin 1 2.14e9 2.14e9
 wrdata nf_noise.txt inoise_spectrum onoise_spectrum
+noise v(rfout) Vrf lin 61 1e9 4e9
+setplot previous
+wrdata nf_sweep.txt inoise_spectrum onoise_spectrum
 .endc

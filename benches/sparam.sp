@@ -29,7 +29,7 @@ foreach code $calcode 0 31
   wrdata sp_s.txt S_1_1 S_2_1 S_1_2 S_2_2
   if $code = $calcode
     sp lin 13 2.11e9 2.17e9
-    wrdata sp_band.txt S_1_1 S_2_1
+    wrdata sp_band.txt S_1_1 S_2_1 S_1_2 S_2_2
   end
 end
 .endc

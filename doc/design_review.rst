@@ -92,20 +92,23 @@ The table holds every finding in the order in which it was raised.
      - The SAR keeps the floor code, the sweep the nearest.
      - Minor
      - The threshold sits half a step high.
-     - runs/det_thr.md; tests/logic/tb_sar_fsm.sv (make rtl-check).
+     - runs/det_thr.md; tests/logic/tb_sar_fsm.sv (make rtl-check); sign-off logic_bench (the
+       floor code of the model's gain tables at the five corners).
      - Covered
    * - R10
      - The latch's 20 MHz strobe lands on the IM3 bins.
      - Serious
      - strobe_en stops the latch's clock after done.
-     - Sign-off iip3 bench: two tones start after done, its post fails otherwise.
+     - Sign-off iip3 bench: two tones start after done, its post fails otherwise; sign-off
+       logic_bench checks strobe_en low after done and under force.
      - Covered
    * - R11
      - A dead comparator passes calibration at corners that land near a rail.
      - Serious
      - Project rows decision_errors and offset_trip_window.
-     - Sign-off rows; tests/test_measure.py counts errors both ways. The planted stuck
-       comparator is listed in signoff/pending (faults).
+     - Sign-off rows; tests/test_measure.py counts errors both ways; the planted fault
+       tests/faults/latch_input_pair.patch (both devices of the latch's input pair on inp)
+       fails offset_trip_window (+6.1 mV at typical, no trip at slow_hot, developer run).
      - Rows covered
    * - R12
      - Four calibrating benches at five corners and mismatch take about 170 CPU-minutes.

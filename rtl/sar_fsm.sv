@@ -15,7 +15,8 @@
 // 3..7 and done rises on edge 7: at most 50 + 6*50 = 350 ns after release.
 //
 // force_en = 1: code = force_code (the manual mode). The search pauses (no strobe, no state
-// change) while forced, and done keeps its value.
+// change) while forced, and done keeps its value. After a release the search waits one edge,
+// so that the latch decides on the restored code before the next bit is taken.
 `timescale 1ns / 1ps
 
 module sar_fsm (
@@ -41,17 +42,23 @@ module sar_fsm (
   logic [4:0] sar;    // the code under trial
   logic [4:0] trial;  // one-hot: the bit being decided
   logic       fin;
+  logic       held;   // force_en at the last rising edge
 
   always_ff @(posedge clk or negedge rst_s_n) begin
     if (!rst_s_n) begin
       sar   <= 5'b10000;
       trial <= 5'b10000;
       fin   <= 1'b0;
-    end else if (!fin && !force_en) begin
-      // take the decision on the bit under trial, then set the next lower bit
-      sar   <= (cmp ? (sar & ~trial) : sar) | (trial >> 1);
-      trial <= trial >> 1;
-      if (trial[0]) fin <= 1'b1;
+      held  <= 1'b0;
+    end else begin
+      held <= force_en;
+      // after a force, one edge passes so that the latch decides on the restored code
+      if (!fin && !force_en && !held) begin
+        // take the decision on the bit under trial, then set the next lower bit
+        sar   <= (cmp ? (sar & ~trial) : sar) | (trial >> 1);
+        trial <= trial >> 1;
+        if (trial[0]) fin <= 1'b1;
+      end
     end
   end
 

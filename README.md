@@ -125,9 +125,12 @@ The Makefile's targets are the user's verbs, listed in the following table.
 | `make crossings` | the cal and offset benches at the four crossings of benches/crossings.toml |
 | `make mismatch-slow` | the cal bench's 10 fixed-seed samples at slow_cold (the row cal_code_mismatch_slow alone) |
 | `make iip3-sweep` | the two-tone level sweep and the one-tone floor (runs/iip3-sweep.md) |
+| `make model CORNER=...` | the model fitted from block runs at one corner, against the whole circuit's calibration in the same run; records the fit in runs/model/ and prints the distance (about 5 minutes on one core) |
+| `make datasheet` | doc/datasheet.md and its plots from the latest sign-off run (build/signoff/) and runs/ |
 | `make test` | what CI runs |
 
-`make model` and `make datasheet` are not built yet; they stand in signoff/pending.
+`make bench` also writes the S-parameters at the calibrated code as Touchstone files
+(build/bench/CORNER/alfselfcal_CORNER.s2p over 0.1-10 GHz, and _band.s2p over the band).
 
 ## 5. Where things are
 
@@ -137,7 +140,10 @@ The Makefile's targets are the user's verbs, listed in the following table.
 - `benches/`: the sign-off benches; block benches in `benches/blocks/`, recorded runs' decks in
   `benches/runs/`
 - `alfselfcal/`: the sizer, the post scripts and measurements, the block-bench runner, the IIP3
-  sweep
+  sweep, the model (model.py) and its bench (modelbench.py), the logic bench's driver, the
+  datasheet and Touchstone writers
+- `flow/`: the SAR FSM through the kit's stock OpenROAD flow (run_flow.sh), its constraints and
+  the static timing at the slow and fast corners
 - `signoff/`: the configurations, the locked limits' and corners' copies, the pending list
 - `doc/`: failures.md (each design failure, its cause and fix), design_review.rst (the review
   table), the layout pictures

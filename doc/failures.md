@@ -206,3 +206,20 @@ each block. Runs named here are recorded under runs/.
 48. **The slow corners trip 0.4-0.6 dB below the fast ones at the same temperature.** No replica
     density ratio removes this process split (ratio 4/3: -0.64 to +0.29 dB); D6 is a problem of
     its own, not a ratio setting.
+49. **A release of force mode mid-search took a stale decision.** Forced after the rising edge
+    that set a trial code and released before the next one, the FSM took the latch's held q,
+    decided on an earlier code, at the next rising edge; the logic bench's stand-in tables
+    landed on a wrong code in 16 of 35 such runs. strobe_en and the next-state enable were
+    both combinational in force_en. Fix: a flop holds force_en, and the search waits one
+    edge after a release, so that the latch decides on the restored code (rtl/sar_fsm.sv).
+50. **The flow's floorplan, sized by utilisation, became too narrow for the platform's
+    TopMetal1 straps** after a small RTL change (PDN-0185). Fix: a fixed die and core area
+    (flow/config.mk).
+51. **The first SDC timed the unclocked force path** (force_code to code, a pass-through)
+    against the strobe's half cycle (-6.2 ns). Fix: a false path for that pass-through only;
+    force_en into the registers is still timed with its input delay.
+52. **The model's first core bench biased vb from an ideal current into a copy of the replica
+    diode**, and read S21 0.17 dB above the whole circuit at every code with the same vb: the
+    DAC's own output impedance at vb loads the bias feed. Fix: the core bench takes its bias
+    from the DAC at code 16 with its reference scaled (benches/model/core.sp); the model then
+    reads within 0.07 dB of the circuit at all 32 codes and five corners (runs/model).
