@@ -9,7 +9,7 @@ DRAWN    := lna_core bias_dac
 GDS      := $(DRAWN:%=build/gds/%.gds)
 MERGED   := $(DRAWN:%=build/extracted/%.merged.spice)
 
-.PHONY: all venv rtl size bench calibrate model datasheet layout extracted crossings mismatch-slow iip3-sweep \
+.PHONY: all venv rtl size bench calibrate model model-mismatch model-tone model-linearity datasheet layout extracted crossings mismatch-slow iip3-sweep \
         test pytest signoff
 all: venv rtl layout extracted
 
@@ -49,6 +49,33 @@ model: venv rtl layout extracted
 	@cp build/model/$(CORNER)/spec/model/$(CORNER)/fit.json runs/model/fit_$(CORNER).json
 	@sed -n 's/^s21_gap_db = /model against transistors, calibrated S21 (dB): /p' \
 	  build/model/$(CORNER)/spec/model/$(CORNER)/command.log
+
+# ---- the model's long records (runs/model-*.md) from the recorded fits in runs/model/, outside CI
+RECORDS := build/model-records
+
+# About 40 minutes on 2 cores: the offset bench at the five corners and the cal bench's mismatch
+# samples at typical and slow_cold (10 each), then 15 seeded DAC runs a corner and the draws
+model-mismatch: venv rtl layout extracted
+	for corner in typical slow_cold slow_hot fast_cold fast_hot; do \
+	  signoff sim signoff/alfselfcal.toml offset --corner $$corner --samples 10 -j 2 \
+	    --out $(RECORDS)/offset/$$corner || exit 1; done
+	for corner in typical slow_cold; do \
+	  signoff sim signoff/alfselfcal.toml cal --corner $$corner --samples 10 -j 2 \
+	    --out $(RECORDS)/cal-$$corner || exit 1; done
+	$(PYTHON) -m alfselfcal.model_records mismatch --draws 5000 --workers 2 --offsets $(RECORDS)/offset \
+	  --check typical=$(RECORDS)/cal-typical --check slow_cold=$(RECORDS)/cal-slow_cold
+
+# About 10 minutes on 2 cores: five whole-circuit calibrations with the tone moved, the core's band sweeps
+model-tone: venv rtl layout extracted
+	$(PYTHON) -m alfselfcal.model_records tone-decks
+	signoff sim $(RECORDS)/tone/tone.toml cal_nominal cal_pm2 cal_pp2 cal_fm30 cal_fp30 \
+	  --corner typical --samples 0 -j 2 --out $(RECORDS)/tone-check
+	$(PYTHON) -m alfselfcal.model_records tone --check $(RECORDS)/tone-check \
+	  --cells $(RECORDS)/tone-check/spec/cal_nominal/typical/cells.spice
+
+# About 20 minutes on 2 cores: eight two-tone runs at forced codes, 3 ps largest step
+model-linearity: venv rtl
+	$(PYTHON) -m alfselfcal.model_records linearity --workers 2
 
 # ---- the datasheet: doc/datasheet.md and its plots from the latest sign-off run and runs/
 datasheet: venv

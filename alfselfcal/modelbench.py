@@ -61,9 +61,11 @@ def expand(path, drop):
     return lines
 
 
-def compose(deck, header, netlist, params=()):
+def compose(deck, header, netlist, params=(), folder=None):
     """Title, the corner's header, the cells (as signoff gives them), the kit's standard
-    cells, then the deck's body with the cells' own copies left out."""
+    cells, then the deck's body with the cells' own copies left out. With a run folder,
+    $ROOT becomes a link in it to the project's root: ngspice lower-cases a deck when it
+    parses it again (alterparam and reset), so an absolute path with capitals fails there."""
     cells = Path(netlist).read_text()
     names = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
     kit_cells = {name for name in names if name.startswith("sg13g2_")}
@@ -74,7 +76,13 @@ def compose(deck, header, netlist, params=()):
     at = next((k for k, line in enumerate(body) if line.lower().startswith(".control")), len(body))
     body[at:at] = extra
     text = "\n".join([title, Path(header).read_text().rstrip(), own, f".include {kit.STDCELLS}", *body])
-    return text.replace("$ROOT", str(ROOT))
+    if folder is None:
+        return text.replace("$ROOT", str(ROOT))
+    link = Path(folder) / "root"
+    link.parent.mkdir(parents=True, exist_ok=True)
+    if not link.is_symlink():
+        link.symlink_to(ROOT)
+    return text.replace("$ROOT", "root")
 
 
 def expand_text(text, drop):
@@ -139,7 +147,7 @@ def run_detector(header, netlist, folder):
 
 def run_circuit(header, netlist, folder, vdd):
     """The whole circuit's calibration and its 32-code sweep (benches/cal.sp)."""
-    kit.run(compose(BENCHES / "cal.sp", header, netlist), folder, minutes=30)
+    kit.run(compose(BENCHES / "cal.sp", header, netlist, folder=folder), folder, minutes=30)
     tran = measure.read_wrdata(Path(folder) / "cal_tran.txt")[0]
     code = measure.code_from_levels([column(tran, name)[-1] for name in CODE_LINES], vdd)
     sweep = measure.read_wrdata(Path(folder) / "cal_sp.txt")

@@ -1,0 +1,779 @@
+# ---------------------------------------------------------------------------------------
+# model_records.py  long records of the calibration model
+# ---------------------------------------------------------------------------------------
+"""Records too long for CI, made with the model of alfselfcal.model at each corner's fit.
+
+    python -m alfselfcal.model_records mismatch  [--draws 2000] [--seeds 15] [--offsets DIR]
+                                                 [--check CORNER=DIR ...]
+    python -m alfselfcal.model_records tone-decks
+    python -m alfselfcal.model_records tone       [--check DIR]
+    python -m alfselfcal.model_records linearity
+    (each also takes --build DIR, --workers N, --record FILE and --reuse)
+
+The laws added to the model's own:
+
+    DAC draw     I(c) = I0(c) + sum_k g_k(c) e_k, g = (1, b0 .. b4), e ~ N(0, C_dac)
+    SAR          c* from five trials MSB first, a bit cleared when the detector sees
+                 G(I(c)) + dG + D(f, I(c)) > G_trip - dP + v_os / k_det
+    tone         D(f, I) = G(f, I) - G(f0, I), the core's S21 off band centre
+    linearity    IIP3 = p0 + p1 ln(I / 1 mA) [+ p2 (T - 27 C) / 100 K], dBm, fitted to
+                 two-tone runs
+
+C_dac is the covariance of the six group errors e over seeded mismatch runs of the DAC,
+v_os the chain's offset (sigma from the offset bench at the corner), dG a gain shift common
+to every code (the core's own mismatch), dP and f the calibration tone's power error and
+frequency. The calibrated S21 is G(I(c*)) + dG at band centre.
+"""
+
+import argparse
+import datetime
+import math
+import multiprocessing
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import interp1d
+
+from . import blockrun, iip3sweep, kit, measure, model, modelbench
+from .measure import MeasureError, column, complex_column
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+RUNS = ROOT / "runs"
+CORNERS = ["typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot"]
+TARGET_DB = 13.0
+LIMIT_LSB = 6
+OFFSET_LIMIT_MV = 0.7
+F_CENTRE = 2.14e9
+BITS = 5
+
+
+# ---- the SAR and the draws
+
+def load_fits(corners=CORNERS):
+    """Each corner's recorded fit; a missing one raises (no record is made without it)."""
+    return {corner: model.load_fit(corner) for corner in corners}
+
+
+def group_matrix():
+    """32 x 6: which groups (base, then b0 .. b4) steer into the replica at each code."""
+    codes = np.arange(model.CODES)
+    return np.column_stack([np.ones(model.CODES)] + [(codes >> k) & 1 for k in range(BITS)]).astype(float)
+
+
+def sar_code(gains_db, trip_db):
+    """The code that five successive trials leave, MSB first.
+
+    A trial bit is cleared when the gain that the detector sees lies above the trip (the
+    comparator says "above"). For a rising gain curve this is the model's floor code.
+    """
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        if not gains_db[trial] > trip_db:
+            code = trial
+    return code
+
+
+def best_code(gains_db):
+    """The code whose band-centre S21 lies closest to 13 dB (the sweep's choice)."""
+    return int(np.argmin(np.abs(np.asarray(gains_db) - TARGET_DB)))
+
+
+def draw(fit, draws, seed, dac_cov=None, offset_sigma_mv=0.0, gain_sigma_db=0.0):
+    """Codes of a set of mismatch draws at one corner.
+
+    Returns arrays (c_star, c_best, s21_cal_db, floor_differs): floor_differs counts draws
+    whose SAR code differs from the model's floor code.
+    """
+    rng = np.random.default_rng(seed)
+    groups = group_matrix()
+    nominal = np.asarray(fit.dac_current)
+    cov = np.zeros((groups.shape[1],) * 2) if dac_cov is None else np.asarray(dac_cov)
+    errors = rng.multivariate_normal(np.zeros(len(cov)), cov, size=draws, method="eigh")
+    offsets = rng.normal(0.0, 1.0, draws) * offset_sigma_mv
+    shifts = rng.normal(0.0, 1.0, draws) * gain_sigma_db
+    c_star, c_best, s21_cal, differs = [], [], [], 0
+    for error, offset, shift in zip(errors, offsets, shifts):
+        currents = nominal + groups @ error
+        if np.any(currents <= 0):
+            raise ValueError("a DAC draw has a code with no current: the covariance is wrong")
+        gains = np.array([fit.gain_db(i) for i in currents]) + shift
+        trip = fit.trip_db + offset / fit.det_mv_per_db
+        code = sar_code(gains, trip)
+        differs += code != fit.code(offset - shift * fit.det_mv_per_db, list(currents))
+        c_star.append(code)
+        c_best.append(best_code(gains))
+        s21_cal.append(gains[code])
+    return np.array(c_star), np.array(c_best), np.array(s21_cal), differs
+
+
+# ---- DAC mismatch runs
+
+REUSE = False    # --reuse: read a finished run of the same deck instead of simulating it again
+
+
+def simulate(deck, folder, outputs, minutes=10):
+    """kit.run, or with --reuse the folder's finished run when its deck is this one."""
+    folder = Path(folder)
+    outputs = [outputs] if isinstance(outputs, str) else list(outputs)
+    done = all((folder / name).is_file() for name in outputs + ["deck.sp", "run.log"])
+    if REUSE and done:
+        ran = (folder / "deck.sp").read_text().rstrip().removesuffix(".end").rstrip()
+        if ran == deck.rstrip().removesuffix(".end").rstrip() and not kit._ERROR.search((folder / "run.log").read_text()):
+            return
+    # the decks append their blocks: a stale file from an earlier run would be read as this run's
+    for name in outputs:
+        (folder / name).unlink(missing_ok=True)
+    kit.run(deck, folder, minutes)
+
+
+def run_dac(corner, folder, seed=None):
+    """The DAC deck (benches/model/dac.sp) at a corner, with the kit's mismatch when seeded.
+
+    Returns (probe current, vb) at the 32 codes.
+    """
+    deck = blockrun.compose(BENCHES / "model/dac.sp", corner, mismatch=seed is not None, seed=seed or 1)
+    simulate(deck, folder, "dac_codes.txt")
+    blocks = measure.read_wrdata(Path(folder) / "dac_codes.txt")
+    if len(blocks) != model.CODES:
+        raise MeasureError(f"{folder}: dac_codes.txt holds {len(blocks)} codes, not {model.CODES}")
+    current = np.array([float(column(block, "ibias")[0]) for block in blocks])
+    vb = np.array([float(column(block, "vbias")[0]) for block in blocks])
+    return current, vb
+
+
+def replica_current(vb, nominal_vb, nominal_current):
+    """Current that a replica free of mismatch carries at vb, by the nominal run's own law.
+
+    The probe in dac.sp has its own mismatch, which M1 (84 fingers) does not share: the core
+    sees vb, so vb is carried back to current through the nominal run (log current against
+    vb, extrapolated linearly beyond its ends).
+    """
+    order = np.argsort(nominal_vb)
+    law = interp1d(np.asarray(nominal_vb)[order], np.log(np.asarray(nominal_current)[order]),
+                   fill_value="extrapolate", assume_sorted=True)
+    return np.exp(law(np.asarray(vb)))
+
+
+def group_errors(current, nominal):
+    """Least-squares group errors e (A) of one run against the nominal, and the rms residual."""
+    groups = group_matrix()
+    error, *_ = np.linalg.lstsq(groups, np.asarray(current) - np.asarray(nominal), rcond=None)
+    residual = np.asarray(current) - np.asarray(nominal) - groups @ error
+    return error, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def dac_mismatch(corners, seeds, folder, workers=1):
+    """Group errors over seeded runs at each corner: {corner: (nominal current, errors [seeds x 6],
+    residuals)}. The runs go to FOLDER/CORNER/nominal and FOLDER/CORNER/seed_N."""
+    jobs = [(corner, Path(folder) / corner / "nominal", None) for corner in corners]
+    jobs += [(corner, Path(folder) / corner / f"seed_{seed}", seed) for corner in corners for seed in seeds]
+    with multiprocessing.get_context("fork").Pool(workers) as pool:
+        done = dict(zip([(corner, seed) for corner, _, seed in jobs], pool.starmap(run_dac, jobs)))
+    found = {}
+    for corner in corners:
+        nominal_current, nominal_vb = done[corner, None]
+        errors, residuals = [], []
+        for seed in seeds:
+            current = replica_current(done[corner, seed][1], nominal_vb, nominal_current)
+            error, residual = group_errors(current, nominal_current)
+            errors.append(error)
+            residuals.append(residual)
+        found[corner] = (nominal_current, np.array(errors), np.array(residuals))
+    return found
+
+
+# ---- figures that sign-off runs printed
+
+def offset_sigma(folder, corner):
+    """Sigma (mV) of offset_mv over the mismatch samples of `signoff sim ... offset` at a corner."""
+    values = sample_figures(Path(folder) / "spec" / "offset", corner, "run.log", "offset_mv")
+    if len(values) < 5:
+        raise MeasureError(f"{folder}: {len(values)} offset samples at {corner}, too few for a sigma")
+    return float(np.std(list(values.values()), ddof=1)), len(values)
+
+
+def sample_figures(spec, corner, log, name):
+    """{sample: value} of a figure printed in each mismatch sample's log (CORNER_sample_N)."""
+    found = {}
+    for run in sorted(Path(spec).glob(f"{corner}_sample_*")):
+        text = (run / log).read_text() if (run / log).is_file() else ""
+        values = re.findall(rf"(?m)^{name}\s*=\s*(\S+)", text)
+        if not values:
+            raise MeasureError(f"{run}: no {name} in {log} (a sample that can't be read fails)")
+        found[int(run.name.rsplit("_", 1)[1])] = float(values[-1])
+    return found
+
+
+def cal_samples(folder, corner):
+    """{sample: (final code, best code, S21 by code)} from `signoff sim ... cal --samples N`."""
+    samples = {}
+    spec = Path(folder) / "spec" / "cal"
+    for run in sorted(spec.glob(f"{corner}_sample_*")) + [spec / corner]:
+        if not run.is_dir():
+            raise MeasureError(f"{run}: missing")
+        text = (run / "post.log").read_text() if (run / "post.log").is_file() else ""
+        code = re.findall(r"(?m)^code = (\d+)$", text)
+        best = re.findall(r"(?m)^sweep_best_code = (\d+)$", text)
+        sweep = re.findall(r"(?m)^S21 at 2.14 GHz by code 0..31 \(dB\): (.*)$", text)
+        if not (code and best and sweep):
+            raise MeasureError(f"{run}: post.log lacks the code, the best code or the sweep")
+        s21 = np.array([float(value) for value in sweep[-1].split()])
+        if len(s21) != model.CODES:
+            raise MeasureError(f"{run}: the sweep holds {len(s21)} codes")
+        key = 0 if run.name == corner else int(run.name.rsplit("_", 1)[1])
+        samples[key] = (int(code[-1]), int(best[-1]), s21)
+    return samples
+
+
+def implied_offset_mv(fit, s21, code):
+    """The interval of v_os (mV) that puts the SAR on this code on a sample's own S21 curve."""
+    low = -math.inf if code == 0 else (s21[code] - fit.trip_db) * fit.det_mv_per_db
+    high = math.inf if code == model.CODES - 1 else (s21[code + 1] - fit.trip_db) * fit.det_mv_per_db
+    return low, high
+
+
+# ---- tone errors
+
+def band_law(corner, fit, folder, cells=None):
+    """The core's S21 over 2.08-2.20 GHz at nine bias points (benches/model/core_band.sp).
+
+    cells is a netlist that signoff composed (a run's cells.spice, with the extracted core and
+    DAC), composed as the model bench composes its decks; without it the schematic is run.
+    Returns (currents, frequencies, S21 dB [points x frequencies]).
+    """
+    dac = fit.dac_current
+    low, high = 0.85 * min(dac) / dac[16], 1.15 * max(dac) / dac[16]
+    params = [("slo", f"{low:.4g}"), ("shi", f"{high:.4g}"), ("npoint", 9)]
+    params += [(name, modelbench.fixture_param(name)) for name in ("vthr_off", "vdb")]
+    deck = BENCHES / "model/core_band.sp"
+    if cells:
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "header.spice").write_text(kit.header(corner))
+        text = modelbench.compose(deck, folder / "header.spice", cells, params)
+    else:
+        text = blockrun.compose(deck, corner, params=[f"{name}={value}" for name, value in params])
+    simulate(text, folder, ["band_op.txt", "band_sp.txt"])
+    ops = measure.read_wrdata(Path(folder) / "band_op.txt")
+    sps = measure.read_wrdata(Path(folder) / "band_sp.txt")
+    if len(ops) != 9 or len(sps) != 9:
+        raise MeasureError(f"{folder}: {len(ops)} operating points and {len(sps)} sweeps, not 9")
+    current = np.array([float(column(block, "ib")[0]) for block in ops])
+    freq = column(sps[0], "frequency")
+    s21 = np.array([20 * np.log10(np.abs(complex_column(block, "S_2_1"))) for block in sps])
+    return current, np.asarray(freq), s21
+
+
+class Band:
+    """D(f, I) = G(f, I) - G(f0, I): a cubic in ln I at each frequency, linear between them."""
+
+    def __init__(self, current, freq, s21):
+        freq = np.asarray(freq)
+        centre = int(np.argmin(np.abs(freq - F_CENTRE)))
+        if abs(freq[centre] - F_CENTRE) > 1e3:
+            raise ValueError("the band sweep has no point at 2.14 GHz")
+        x = np.log(np.asarray(current) / model.I_REF)
+        offsets = np.asarray(s21) - np.asarray(s21)[:, [centre]]
+        self.freq = freq
+        self.coef = np.array([np.polyfit(x, offsets[:, k], 3) for k in range(len(freq))])
+
+    def offset_db(self, freq, current):
+        if not self.freq[0] <= freq <= self.freq[-1]:
+            raise ValueError(f"{freq / 1e9:.3f} GHz lies outside the band sweep")
+        x = math.log(current / model.I_REF)
+        at = np.array([np.polyval(coef, x) for coef in self.coef])
+        return float(np.interp(freq, self.freq, at))
+
+
+def tone_code(fit, band, power_error_db=0.0, freq_error_hz=0.0):
+    """(code, calibrated S21 at band centre) with the calibration tone's power and frequency off."""
+    seen = [fit.s21_db(c) + band.offset_db(F_CENTRE + freq_error_hz, fit.dac_current[c])
+            for c in range(model.CODES)]
+    code = sar_code(seen, fit.trip_db - power_error_db)
+    return code, fit.s21_db(code)
+
+
+TONE_POINTS = {"nominal": (0.0, 0.0), "p-2": (-2.0, 0.0), "p+2": (2.0, 0.0), "f-30": (0.0, -30e6), "f+30": (0.0, 30e6)}
+
+
+def tone_bench(point):
+    return "cal_" + point.replace("+", "p").replace("-", "m")
+
+
+def tone_decks(folder):
+    """Whole-circuit calibration decks with the tone's power or frequency moved, and their config.
+
+    Generated from benches/fixture.sp and benches/cal.sp: a_rf scaled by the power error,
+    2.14 GHz replaced by the tone's frequency in the tone source only.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    fixture = (BENCHES / "fixture.sp").read_text()
+    cal = (BENCHES / "cal.sp").read_text()
+    a_rf = float(re.search(r"(?m)^\.param a_rf=(\S+)", fixture)[1])
+    stamp = "* generated by alfselfcal.model_records tone-decks from benches/fixture.sp and benches/cal.sp"
+    config = ["# generated by alfselfcal.model_records tone-decks: the cal bench with the tone moved",
+              'include = "signoff/alfselfcal.toml"']
+    for name, (power, offset) in TONE_POINTS.items():
+        text = fixture.replace(".include ../ip/alfselfcal.sp", f".include {ROOT}/ip/alfselfcal.sp")
+        text = re.sub(r"(?m)^\.param a_rf=\S+", f".param a_rf={a_rf * 10 ** (power / 20):.6g}", text)
+        tone = "a_rf * sin(2*pi*2.14e9*time)"
+        if text.count(tone) != 1:
+            raise ValueError("the fixture's tone source was not found")
+        text = text.replace(tone, f"a_rf * sin(2*pi*{F_CENTRE + offset:.6g}*time)")
+        (folder / f"fixture_{name}.sp").write_text(f"{stamp}\n{text}")
+        title, body = cal.split("\n", 1)
+        deck = f"{title} (tone {name})\n{stamp}\n" + body.replace(".include fixture.sp", f".include fixture_{name}.sp")
+        (folder / f"cal_{name}.sp").write_text(deck)
+        config += ["", "[[bench]]", f'name = "{tone_bench(name)}"',
+                   f'deck = "{(folder / f"cal_{name}.sp").relative_to(ROOT)}"',
+                   'post = ".venv/bin/python -m alfselfcal.post cal"', "minutes = 20"]
+    (folder / "tone.toml").write_text("\n".join(config) + "\n")
+    return folder / "tone.toml"
+
+
+def tone_check(folder, corner="typical"):
+    """{point: (code, S21 at that code)} of the whole circuit's runs of the tone decks."""
+    found = {}
+    for name in TONE_POINTS:
+        log = Path(folder) / "spec" / tone_bench(name) / corner / "post.log"
+        text = log.read_text() if log.is_file() else ""
+        code, s21 = re.findall(r"(?m)^code = (\d+)$", text), re.findall(r"(?m)^s21_cal_db = (\S+)$", text)
+        if code and s21:
+            found[name] = (int(code[-1]), float(s21[-1]))
+    return found
+
+
+# ---- linearity
+
+IIP3_PIN_DBM = -40.0
+
+
+def iip3_run(corner, code, folder, tmax="3p"):
+    """IIP3 (dBm, the worse side) of a two-tone run at a forced code (benches/runs/iip3_level.sp)."""
+    deck = blockrun.compose(iip3sweep.BENCH, corner, params=[
+        f"a_two={iip3sweep.open_circuit(IIP3_PIN_DBM):.6g}", "two=1", f"force_a={code}", f"force_b={code}"])
+    simulate(deck.replace("tran 10p 300n 0 10p", f"tran 10p 300n 0 {tmax}"), folder, "iip3_tran.txt", minutes=60)
+    block = measure.read_wrdata(Path(folder) / "iip3_tran.txt")[0]
+    f1, f2 = iip3sweep.F1, iip3sweep.F2
+    a1, a2, a_low, a_high = measure.tone_amplitudes(column(block, "time"), column(block, "v(rfout)"),
+                                                   *iip3sweep.WINDOW, [f1, f2, 2 * f1 - f2, 2 * f2 - f1],
+                                                   points=16384)
+    low = IIP3_PIN_DBM + (measure.dbm(a1) - measure.dbm(a_low)) / 2
+    high = IIP3_PIN_DBM + (measure.dbm(a2) - measure.dbm(a_high)) / 2
+    return min(low, high)
+
+
+def fit_iip3(currents, iip3_dbm, temps=None):
+    """Least-squares terms of IIP3 = p0 + p1 ln(I / 1 mA) [+ p2 (T - 27 C) / 100 K], dBm."""
+    x = np.log(np.asarray(currents) / model.I_REF)
+    columns = [np.ones_like(x), x] + ([] if temps is None else [(np.asarray(temps, float) - T_REF) / 100])
+    coef, *_ = np.linalg.lstsq(np.column_stack(columns), np.asarray(iip3_dbm, float), rcond=None)
+    return tuple(float(c) for c in coef)
+
+
+def iip3_law(coef, current, temp=None):
+    value = coef[0] + coef[1] * math.log(current / model.I_REF)
+    if len(coef) > 2:
+        value += coef[2] * ((T_REF if temp is None else temp) - T_REF) / 100
+    return value
+
+
+T_REF = 27.0
+IIP3_FIT = [("typical", 8), ("typical", 24), ("fast_cold", 8), ("fast_cold", 24)]
+IIP3_CHECK = [("typical", 16), ("slow_hot", 16), ("slow_cold", 16), ("fast_hot", 16)]
+
+
+# ---- records
+
+def relative(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if ROOT in path.parents else str(path)
+
+
+def finished(folders):
+    """When the runs in these folders ended (their run.log), as a span in UTC."""
+    times = sorted(datetime.datetime.fromtimestamp((Path(f) / "run.log").stat().st_mtime, datetime.timezone.utc)
+                   for f in folders)
+    return f"{times[0]:%Y-%m-%d %H:%M} to {times[-1]:%H:%M} UTC"
+
+
+def now():
+    return datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def ngspice_version():
+    done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    found = re.search(r"ngspice-\S+", done.stdout + done.stderr)
+    return found[0] if found else "ngspice"
+
+
+def histogram_png(errors, path):
+    """Code-error histograms of the five corners, side by side."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    top = max(max(values) for values in errors.values())
+    bins = np.arange(0, max(top, LIMIT_LSB) + 2)
+    width = 0.8 / len(errors)
+    fig, ax = plt.subplots(figsize=(7, 3.6), dpi=100)
+    for k, (corner, values) in enumerate(errors.items()):
+        share = np.bincount(values, minlength=len(bins))[:len(bins)] / len(values)
+        ax.bar(bins + (k - (len(errors) - 1) / 2) * width, 100 * share, width, label=corner)
+    ax.axvline(LIMIT_LSB + 0.5, color="k", linestyle="--", linewidth=1)
+    ax.text(LIMIT_LSB + 0.6, ax.get_ylim()[1] * 0.9, "limit", fontsize=8)
+    ax.set_xticks(bins)
+    ax.set_xlabel("code error |c* - c_best| (LSB)")
+    ax.set_ylabel("share of draws (%)")
+    ax.set_title("Calibration under mismatch, model draws", fontsize=10)
+    ax.legend(fontsize=8, ncol=5, loc="upper center", bbox_to_anchor=(0.5, -0.2))
+    fig.tight_layout()
+    fig.savefig(path)
+    plt.close(fig)
+
+
+def header(title, command, lines):
+    return [f"# {title}", "", *lines, "", f"    {command}", ""]
+
+
+def stats(values):
+    values = np.asarray(values, float)
+    return f"{values.mean():.3f}", f"{values.std(ddof=1):.3f}", f"{values.min():.3f}", f"{values.max():.3f}"
+
+
+# ---- the three records
+
+def record_mismatch(args, command):
+    build = Path(args.build)
+    seeds = list(range(1, args.seeds + 1))
+    groups = group_matrix()
+    checks = dict(item.split("=", 1) for item in args.check)
+    fits = load_fits()
+
+    # DAC group errors and the chain's offset at each corner
+    dac, offsets = {}, {}
+    runs = dac_mismatch(CORNERS, seeds, build / "dac", args.workers)
+    for corner in CORNERS:
+        nominal, errors, residuals = runs[corner]
+        units, *_ = np.linalg.lstsq(groups, nominal, rcond=None)
+        dac[corner] = dict(nominal=nominal, errors=errors, residuals=residuals, groups=units,
+                           cov=np.cov(errors.T, ddof=1))
+        offsets[corner] = offset_sigma(Path(args.offsets) / corner, corner)
+
+    # a gain shift common to every code, beyond the DAC's: from the transistor samples
+    samples = {corner: cal_samples(folder, corner) for corner, folder in checks.items()}
+    shift_sigma = {}
+    for corner, found in samples.items():
+        fit = fits[corner]
+        base = found[0][2]
+        measured = [np.mean(s21 - base) for key, (_, _, s21) in found.items() if key]
+        rng = np.random.default_rng(args.seed)
+        errors = rng.multivariate_normal(np.zeros(6), dac[corner]["cov"], size=args.draws, method="eigh")
+        nominal_gain = np.array([fit.s21_db(c) for c in range(model.CODES)])
+        dac_part = [np.mean([fit.gain_db(i) for i in fit.dac_current + groups @ e]) - nominal_gain.mean()
+                    for e in errors]
+        total, from_dac = float(np.std(measured, ddof=1)), float(np.std(dac_part, ddof=1))
+        shift_sigma[corner] = (total, from_dac, math.sqrt(max(total ** 2 - from_dac ** 2, 0.0)), len(measured))
+    gain_sigma = max(extra for _, _, extra, _ in shift_sigma.values()) if shift_sigma else 0.0
+
+    # the draws: each term alone, then all of them
+    cases = {"DAC only": lambda c: (dac[c]["cov"], 0.0, 0.0),
+             "offset only": lambda c: (None, offsets[c][0], 0.0),
+             "common gain shift only": lambda c: (None, 0.0, gain_sigma),
+             "all terms": lambda c: (dac[c]["cov"], offsets[c][0], gain_sigma),
+             "all terms, offset sigma at its limit": lambda c: (dac[c]["cov"], OFFSET_LIMIT_MV, gain_sigma)}
+    results = {}
+    for case, terms in cases.items():
+        for corner in CORNERS:
+            cov, sigma, shift = terms(corner)
+            results[case, corner] = draw(fits[corner], args.draws, args.seed, cov, sigma, shift)
+
+    # record
+    lines = header("Calibration under mismatch, model draws", command, [
+        f"The model of calibrated gain was drawn {args.draws} times at each of the five corners (numpy "
+        f"seed {args.seed}) on {now()}. The DAC's block runs ({ngspice_version()}) ended "
+        f"{finished((build / 'dac' / c / f'seed_{k}') for c in CORNERS for k in seeds)}. Each corner's fit is "
+        "runs/model/fit_CORNER.json (`make model`, extracted lna_core and bias_dac). The SAR of the draws "
+        "makes five trials MSB first on the draw's own gain curve, and the best code is the code whose "
+        "band-centre S21 lies closest to 13 dB on that curve. Generated by alfselfcal.model_records with the "
+        "command below."])
+    lines += ["## 1. Terms of the draws", "",
+              f"The DAC's six group errors (base of ten units, then the groups of 1, 2, 4, 8 and 16 units) "
+              f"come from benches/model/dac.sp with the kit's mismatch models, seeds 1 to {len(seeds)}, on "
+              "the schematic bias_dac (its mirror, unit groups, steering and replica diode). Each run's vb is "
+              "carried back to current through the nominal run's own law, which drops the probe's mismatch "
+              "(the core's M1 does not share it), and is fitted by least squares to the six groups. The draws "
+              "take the six errors' covariance, correlations included. The chain's offset is the sigma of "
+              "offset_mv over `signoff sim signoff/alfselfcal.toml offset --corner C --samples 10 --out "
+              f"{relative(args.offsets)}/C` at each corner (the row offset_sigma_corners' setting).", "",
+              "| corner | I(c) sigma at codes 0, 16, 31 (%) | 15 to 16 step sigma (LSB) | fit residual, largest rms (nA) | "
+              "offset sigma (mV, samples) | k_det (mV/dB) | trip (dB) |",
+              "|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        d, fit = dac[corner], fits[corner]
+        drawn = d["errors"] @ groups.T
+        rel = [100 * float(np.std(drawn[:, c], ddof=1)) / fit.dac_current[c] for c in (0, 16, 31)]
+        lsb = (d["nominal"][31] - d["nominal"][0]) / (model.CODES - 1)
+        carry = float(np.std(drawn[:, 16] - drawn[:, 15], ddof=1)) / lsb
+        lines.append(f"| {corner} | {' / '.join(f'{v:.2f}' for v in rel)} | {carry:.3f} | "
+                     f"{1e9 * d['residuals'].max():.1f} | {offsets[corner][0]:.3f} ({offsets[corner][1]}) | "
+                     f"{fit.det_mv_per_db:.3f} | {fit.trip_db:.3f} |")
+    lines += ["", "Most of the DAC's spread is common to every code (the input mirror, the PMOS reference and the "
+              "replica diode against M1), which the calibration takes out. The units themselves set the step "
+              "at the 15 to 16 carry."]
+    if shift_sigma:
+        lines += ["", "A gain shift common to every code, beyond what the DAC's draw explains, was read from the "
+                  "transistor samples of section 4 (each sample's S21 at the 32 codes less the no-mismatch run's, "
+                  "averaged over the codes). It stands for the core's own mismatch (M1 against the replica, the "
+                  f"tank's passives). The draws use the largest, {gain_sigma:.3f} dB, at every corner.", "",
+                  "| corner | samples | common shift sigma (dB) | of it from the DAC (model) | beyond the DAC |",
+                  "|---|---|---|---|---|"]
+        for corner, (total, from_dac, extra, count) in shift_sigma.items():
+            lines.append(f"| {corner} | {count} | {total:.3f} | {from_dac:.3f} | {extra:.3f} |")
+    lines += ["", "## 2. Code error and calibrated S21", "",
+              f"The table gives the code error |c* - c_best| over the draws, the share within the limit of "
+              f"{LIMIT_LSB} LSB, and the calibrated S21 G(I(c*)) + dG.", "",
+              "| terms | corner | nominal c* / c_best | error mean (LSB) | error max (LSB) | within 6 LSB (%) | "
+              "draws beyond | S21 mean (dB) | S21 sigma (dB) | S21 min (dB) | S21 max (dB) | SAR differs from floor |",
+              "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    errors_all = {}
+    for (case, corner), (c_star, c_best, s21, differs) in results.items():
+        fit = fits[corner]
+        error = np.abs(c_star - c_best)
+        nominal = f"{fit.code()} / {best_code([fit.s21_db(c) for c in range(model.CODES)])}"
+        mean, sigma, low, high = stats(s21)
+        lines.append(f"| {case} | {corner} | {nominal} | {error.mean():.2f} | {error.max()} | "
+                     f"{100 * np.mean(error <= LIMIT_LSB):.2f} | {int(np.sum(error > LIMIT_LSB))} | {mean} | {sigma} | "
+                     f"{low} | {high} | {differs} |")
+        if case == "all terms":
+            errors_all[corner] = error
+    lines += ["", "The histogram of the code error with all terms is doc/model_code_error.png.", "",
+              "![code error](../doc/model_code_error.png)", ""]
+    histogram_png(errors_all, ROOT / "doc" / "model_code_error.png")
+
+    # transistor samples
+    if samples:
+        lines += ["## 3. Distribution of the code error with all terms", "",
+                  "| corner | " + " | ".join(f"{k} LSB" for k in range(max(int(max(e)) for e in errors_all.values()) + 1)) + " |",
+                  "|---|" + "---|" * (max(int(max(e)) for e in errors_all.values()) + 1)]
+        top = max(int(max(e)) for e in errors_all.values()) + 1
+        for corner, error in errors_all.items():
+            share = np.bincount(error, minlength=top) / len(error)
+            lines.append(f"| {corner} | " + " | ".join(f"{100 * s:.1f}" for s in share) + " |")
+        lines += ["", "## 4. Check against transistor samples", "",
+                  "The draws were checked against transistor samples at "
+                  f"{' and '.join(checks)} only, from `signoff sim signoff/alfselfcal.toml cal --corner C --samples 10 "
+                  "--out DIR` (DIR named below). The whole circuit's cal bench with the kit's mismatch models "
+                  "(extracted lna_core and bias_dac, schematic detector chain) gives each sample's final code and "
+                  "its own 32-code S21 sweep. A "
+                  "seed draws other devices in the cal deck than in the offset bench, so a sample's offset "
+                  "can't be taken from the offset bench. Instead the table gives, for each sample, the model's "
+                  "code on the sample's own sweep with no offset, and the interval of offset (mV, by the "
+                  "corner's trip and k_det) that puts the model's SAR on the sample's final code.", ""]
+        for corner, found in samples.items():
+            fit = fits[corner]
+            lines += [f"At {corner} ({checks[corner]}):", "",
+                      "| sample | final code | best code | error (LSB) | model code, no offset | offset that gives "
+                      "the final code (mV) |", "|---|---|---|---|---|---|"]
+            mids = []
+            for key, (code, best, s21) in sorted(found.items()):
+                low, high = implied_offset_mv(fit, s21, code)
+                plain = sar_code(s21, fit.trip_db)
+                lines.append(f"| {key or 'no mismatch'} | {code} | {best} | {abs(code - best)} | {plain} | "
+                             f"{low:+.2f} to {high:+.2f} |")
+                if key and math.isfinite(low) and math.isfinite(high):
+                    mids.append((low + high) / 2)
+            measured = [abs(code - best) for key, (code, best, _) in found.items() if key]
+            c_star, c_best, _, _ = results["all terms", corner]
+            model_error = np.abs(c_star - c_best)
+            lines += ["", f"Transistor samples: code error mean {np.mean(measured):.2f} LSB, sigma "
+                      f"{np.std(measured, ddof=1):.2f}, range {min(measured)} to {max(measured)}. Model draws: mean "
+                      f"{model_error.mean():.2f}, sigma {model_error.std(ddof=1):.2f}, range {model_error.min()} to "
+                      f"{model_error.max()}. The offsets that the samples' codes imply centre at "
+                      f"{np.mean(mids):+.2f} mV with a spread (sigma of the intervals' middles) of "
+                      f"{np.std(mids, ddof=1):.2f} mV, against the offset bench's sigma of {offsets[corner][0]:.2f} mV.", ""]
+    Path(args.record).write_text("\n".join(lines).rstrip() + "\n")
+    return 0
+
+
+def record_tone(args, command):
+    build = Path(args.build)
+    powers = [-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0]
+    shifts = [-30e6, -20e6, -10e6, 0.0, 10e6, 20e6, 30e6]
+    fits, bands = load_fits(), {}
+    if not args.cells:
+        raise MeasureError("the band sweep needs --cells, a netlist that signoff composed (a run's cells.spice)")
+    for corner in CORNERS:
+        current, freq, s21 = band_law(corner, fits[corner], build / "band" / corner, args.cells)
+        bands[corner] = (Band(current, freq, s21), current, freq, s21)
+    schematic = Band(*band_law("typical", fits["typical"], build / "band-schematic" / "typical"))
+    lines = header("Calibrated S21 against the calibration tone's power and frequency", command, [
+        f"The model's calibration was run on {now()} (band runs ended "
+        f"{finished(build / 'band' / c for c in CORNERS)}) with the tone's available power off by -2 to +2 dB and its "
+        "frequency off by -30 to +30 MHz from 2.14 GHz, at each corner's fit (runs/model/fit_CORNER.json, "
+        "extracted lna_core and bias_dac). A power error moves the trip in S21 one for one, so more power trips "
+        "at a lower gain. A frequency error moves the gain that the detector sees by D(f, I) = G(f, I) - "
+        "G(2.14 GHz, I), the core's S21 off band centre. D comes from benches/model/core_band.sp (the core "
+        "bench's surroundings, S21 over 2.08-2.20 GHz at nine bias points), composed as the model bench "
+        f"composes its decks with the netlist that signoff gave the cal bench ({relative(args.cells)}: "
+        f"extracted lna_core and bias_dac) and the kit's models of each corner, run with {ngspice_version()}. "
+        "The detector's conversion is taken as flat over +-30 MHz. The calibrated S21 is read at 2.14 GHz. "
+        "Generated by alfselfcal.model_records with the command below."])
+    lines += ["## 1. Power error", "", "Calibrated S21 (dB) and code at each corner against the tone's power error.", "",
+              "| power error (dB) | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+    for power in powers:
+        row = [f"{tone_code(fits[c], bands[c][0], power)[1]:.3f} ({tone_code(fits[c], bands[c][0], power)[0]})"
+               for c in CORNERS]
+        lines.append(f"| {power:+.1f} | " + " | ".join(row) + " |")
+    lines += ["", "## 2. Frequency error", "", "Calibrated S21 at 2.14 GHz (dB) and code against the tone's "
+              "frequency error. D at code 16 and typical is given for scale, on the extracted core and on the "
+              "schematic core with estimated wire loads.", "",
+              "| frequency error (MHz) | " + " | ".join(CORNERS) + " | D extracted (dB) | D schematic (dB) |",
+              "|---|" + "---|" * (len(CORNERS) + 2)]
+    i16 = fits["typical"].dac_current[16]
+    for shift in shifts:
+        row = [f"{tone_code(fits[c], bands[c][0], 0.0, shift)[1]:.3f} ({tone_code(fits[c], bands[c][0], 0.0, shift)[0]})"
+               for c in CORNERS]
+        lines.append(f"| {shift / 1e6:+.0f} | " + " | ".join(row) + f" | {bands['typical'][0].offset_db(F_CENTRE + shift, i16):+.3f} | "
+                     f"{schematic.offset_db(F_CENTRE + shift, i16):+.3f} |")
+    worst = {c: [tone_code(fits[c], bands[c][0], p, s)[1] for p in (-2.0, 2.0) for s in (-30e6, 30e6)] for c in CORNERS}
+    lines += ["", "At the four combined extremes (power +-2 dB with frequency +-30 MHz) the calibrated S21 spans:", "",
+              "| corner | lowest (dB) | highest (dB) |", "|---|---|---|"]
+    for corner, values in worst.items():
+        lines.append(f"| {corner} | {min(values):.3f} | {max(values):.3f} |")
+    lines += ["", "## 3. The core's band law", "",
+              "S21 (dB) of the extracted core's band sweep at the lowest, middle and highest of the nine bias "
+              "points, typical.", "",
+              "| frequency (GHz) | " + " | ".join(f"{1e6 * i:.0f} uA" for i in bands["typical"][1][[0, 4, 8]]) + " |",
+              "|---|---|---|---|"]
+    _, current, freq, s21 = bands["typical"]
+    for k, f in enumerate(freq):
+        lines.append(f"| {f / 1e9:.2f} | " + " | ".join(f"{s21[j, k]:.3f}" for j in (0, 4, 8)) + " |")
+    if args.check:
+        found = tone_check(args.check)
+        lines += ["", "## 4. Check against the whole circuit", "",
+                  "The cal bench on transistors (extracted lna_core and bias_dac, schematic detector chain) was run "
+                  "at typical with the tone moved. Its decks are generated from benches/fixture.sp and "
+                  "benches/cal.sp by `python -m alfselfcal.model_records tone-decks` (a_rf scaled, the tone "
+                  f"source's frequency replaced) and run by `signoff sim {relative(Path(args.build) / 'tone' / 'tone.toml')} "
+                  f"BENCH --corner typical --samples 0 --out {relative(args.check)}`. The circuit's S21 is read at "
+                  "its own final code, and each change is taken from the point with no error.", "",
+                  "| point | circuit code | circuit S21 (dB) | circuit change (dB) | model code | model S21 (dB) | "
+                  "model change (dB) |", "|---|---|---|---|---|---|---|"]
+        fit, band = fits["typical"], bands["typical"][0]
+        _, model_base = tone_code(fit, band)
+        circuit_base = found.get("nominal", (None, math.nan))[1]
+        for name, (power, shift) in TONE_POINTS.items():
+            code, s21 = tone_code(fit, band, power, shift)
+            if name in found:
+                circuit_code, circuit_s21 = found[name]
+                lines.append(f"| {name} | {circuit_code} | {circuit_s21:.3f} | {circuit_s21 - circuit_base:+.3f} | "
+                             f"{code} | {s21:.3f} | {s21 - model_base:+.3f} |")
+            else:
+                lines.append(f"| {name} | not run or failed | | | {code} | {s21:.3f} | {s21 - model_base:+.3f} |")
+        gaps = {name: abs((tone_code(fit, band, *TONE_POINTS[name])[1] - model_base) - (found[name][1] - circuit_base))
+                for name in TONE_POINTS if name in found}
+        if gaps:
+            worst = max(gaps, key=gaps.get)
+            lines += ["", f"The model's change differs from the circuit's by at most {gaps[worst]:.3f} dB ({worst}), "
+                      f"and its code from the circuit's by at most "
+                      f"{max(abs(tone_code(fit, band, *TONE_POINTS[n])[0] - found[n][0]) for n in gaps)} LSB."]
+    Path(args.record).write_text("\n".join(lines).rstrip() + "\n")
+    return 0
+
+
+def record_linearity(args, command):
+    build = Path(args.build)
+    fits = load_fits()
+    jobs = IIP3_FIT + IIP3_CHECK
+    with multiprocessing.get_context("fork").Pool(args.workers) as pool:
+        values = pool.starmap(iip3_run, [(c, k, build / "iip3" / f"{c}_c{k}") for c, k in jobs])
+    runs = dict(zip(jobs, values))
+    temp = {corner: kit.CORNERS[corner][2] for corner in CORNERS}
+    current = {(c, k): fits[c].dac_current[k] for c, k in jobs}
+    plain = fit_iip3([current[j] for j in IIP3_FIT], [runs[j] for j in IIP3_FIT])
+    warm = fit_iip3([current[j] for j in IIP3_FIT], [runs[j] for j in IIP3_FIT], [temp[c] for c, _ in IIP3_FIT])
+    lines = header("Linearity against code and corner, model", command, [
+        f"IIP3 was simulated ({ngspice_version()}, runs ended {finished(build / 'iip3' / f'{c}_c{k}' for c, k in jobs)}, "
+        f"record written {now()}) with two tones of {IIP3_PIN_DBM:g} dBm each at "
+        "2.13 and 2.15 GHz, the code forced through the logic's force mode (benches/runs/iip3_level.sp as "
+        "alfselfcal.iip3sweep composes it, 3 ps largest step, window 200-300 ns), on schematic transistors "
+        "with estimated wire loads, and read as the worse side. The laws take I as the fit's DAC current at "
+        "that code and corner (runs/model/fit_CORNER.json) and T as the corner's temperature. Both laws were "
+        "fitted to the runs marked fit and checked on the runs marked check, which no fit used. Generated by "
+        "alfselfcal.model_records with the command below."])
+    lines += ["## 1. Laws", "", "The two laws are given below with their least-squares terms.", "",
+              "| law | p0 (dBm) | p1 (dB per unit of ln I) | p2 (dB per 100 K) |", "|---|---|---|---|",
+              f"| A: p0 + p1 ln(I / 1 mA) | {plain[0]:.3f} | {plain[1]:.3f} | |",
+              f"| B: p0 + p1 ln(I / 1 mA) + p2 (T - 27 C) / 100 K | {warm[0]:.3f} | {warm[1]:.3f} | {warm[2]:.3f} |",
+              "", "## 2. Transistor runs against the laws", "",
+              "| corner | code | I (uA) | IIP3 transistors (dBm) | law A (dBm) | gap A (dB) | law B (dBm) | "
+              "gap B (dB) | use |", "|---|---|---|---|---|---|---|---|---|"]
+    gaps = {"A": [], "B": []}
+    for (corner, code), value in runs.items():
+        a, b = iip3_law(plain, current[corner, code]), iip3_law(warm, current[corner, code], temp[corner])
+        use = "fit" if (corner, code) in IIP3_FIT else "check"
+        if use == "check":
+            gaps["A"].append(abs(a - value))
+            gaps["B"].append(abs(b - value))
+        lines.append(f"| {corner} | {code} | {1e6 * current[corner, code]:.1f} | {value:.2f} | {a:.2f} | "
+                     f"{a - value:+.2f} | {b:.2f} | {b - value:+.2f} | {use} |")
+    lines += ["", f"Largest gap on the checks: law A {max(gaps['A']):.2f} dB, law B {max(gaps['B']):.2f} dB.", "",
+              "## 3. IIP3 against code and corner, law B", "",
+              "IIP3 (dBm) from law B at each corner's DAC currents. The calibrated code is the model's c* at that "
+              "corner, and the limit is -12 dBm. Codes 0 and 31 lie outside the codes that the fit and the checks "
+              "used (8 to 24), so their figures are extrapolated. 1 dB compression was not simulated.", "",
+              "| corner | code 0 | code 8 | code 16 | code 24 | code 31 | calibrated code | IIP3 there |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        fit = fits[corner]
+        row = [f"{iip3_law(warm, fit.dac_current[k], temp[corner]):.2f}" for k in (0, 8, 16, 24, 31)]
+        code = fit.code()
+        lines.append(f"| {corner} | " + " | ".join(row) + f" | {code} | "
+                     f"{iip3_law(warm, fit.dac_current[code], temp[corner]):.2f} |")
+    Path(args.record).write_text("\n".join(lines).rstrip() + "\n")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m alfselfcal.model_records", description=__doc__.splitlines()[0])
+    parser.add_argument("what", choices=["mismatch", "tone-decks", "tone", "linearity"])
+    parser.add_argument("--build", default="build/model-records")
+    parser.add_argument("--draws", type=int, default=2000)
+    parser.add_argument("--seeds", type=int, default=15)
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--offsets", default="build/model-records/offset")
+    parser.add_argument("--check", action="append", default=[])
+    parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--cells", help="tone: a netlist that signoff composed (a run's cells.spice)")
+    parser.add_argument("--record", help="the record's file (default runs/model-WHAT.md)")
+    parser.add_argument("--reuse", action="store_true", help="read finished runs of the same decks in --build")
+    args = parser.parse_args(argv)
+    global REUSE
+    REUSE = args.reuse
+    command = " ".join(["python -m alfselfcal.model_records", *(argv if argv is not None else sys.argv[1:])])
+    args.build = str(ROOT / args.build)
+    args.record = args.record or str(RUNS / f"model-{args.what}.md")
+    if args.what == "tone-decks":
+        print(tone_decks(Path(args.build) / "tone"))
+        return 0
+    if args.what == "tone":
+        args.check = args.check[0] if args.check else None
+        return record_tone(args, command)
+    if args.what == "mismatch":
+        return record_mismatch(args, command)
+    return record_linearity(args, command)
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (MeasureError, kit.SpiceError, ValueError, OSError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        sys.exit(1)

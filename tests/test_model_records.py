@@ -1,0 +1,164 @@
+# ---------------------------------------------------------------------------------------
+# test_model_records.py  the model's long records, known answers
+# ---------------------------------------------------------------------------------------
+import math
+
+import numpy as np
+import pytest
+
+from alfselfcal import model, model_records
+from alfselfcal.measure import MeasureError
+
+
+def ramp_fit():
+    """A fit whose gain is 13 + 3 log10(I / 1 mA) and whose DAC spans 0.5 to 2 mA."""
+    dac = [1e-3 * (0.5 + 1.5 * c / 31) for c in range(model.CODES)]
+    core = list(np.geomspace(0.4e-3, 2.4e-3, 9))
+    gain = [13 + 3 * math.log10(i / 1e-3) for i in core]
+    # trip at 13.05 dB: 2 A / a_rf = 10^(13.05 / 20)
+    a_rf = 0.03557
+    trip_ain_mv = 1e3 * a_rf * 10 ** (13.05 / 20) / 2
+    return model.Fit(corner="typical", dac_current=dac, core_current=core, core_s21_db=gain,
+                     core_nf_db=[2.0] * 9, trip_ain_mv=trip_ain_mv, a_rf=a_rf, det_mv_per_db=8.0)
+
+
+# ---- SAR
+def test_sar_matches_floor_code_on_a_rising_curve():
+    gains = [10 + 0.1 * c for c in range(32)]
+    assert model_records.sar_code(gains, 11.25) == 12
+    assert model_records.sar_code(gains, 9.0) == 0
+    assert model_records.sar_code(gains, 20.0) == 31
+
+
+def test_sar_follows_its_trials_past_a_bump():
+    # code 12 reads above the trip: the SAR clears its trial bit and never sees 13 and 14
+    gains = [10 + 0.1 * c for c in range(32)]
+    gains[12] = 11.6
+    assert model_records.sar_code(gains, 11.45) == 11
+    assert max(c for c in range(32) if gains[c] <= 11.45) == 14
+
+
+def test_best_code_is_closest_to_13_db():
+    assert model_records.best_code([12.0, 12.96, 13.05, 14.0]) == 1
+    assert model_records.best_code([14.0, 13.05, 12.96, 12.0]) == 2
+
+
+# ---- draws
+def test_zero_sigma_draw_lands_on_the_nominal_code():
+    fit = ramp_fit()
+    c_star, c_best, s21, differs = model_records.draw(fit, 50, 3, np.zeros((6, 6)), 0.0, 0.0)
+    assert set(c_star) == {fit.code()}
+    assert set(c_best) == {model_records.best_code([fit.s21_db(c) for c in range(32)])}
+    assert np.allclose(s21, fit.s21_db(fit.code()))
+    assert differs == 0
+
+
+def test_offset_draw_moves_the_code_its_way():
+    fit = ramp_fit()
+    c_star, *_ = model_records.draw(fit, 400, 5, None, 8.0, 0.0)    # 1 dB sigma
+    assert c_star.min() < fit.code() < c_star.max()
+    assert abs(np.median(c_star) - fit.code()) <= 1
+
+
+def test_common_gain_shift_moves_both_codes_together():
+    fit = ramp_fit()
+    c_star, c_best, s21, _ = model_records.draw(fit, 300, 9, None, 0.0, 0.3)
+    assert np.ptp(c_star) > 3
+    assert np.abs(c_star - c_best).max() <= 1
+    assert abs(np.mean(s21) - fit.s21_db(fit.code())) < 0.1
+
+
+def test_missing_fit_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model, "RECORDED", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        model_records.load_fits(["typical"])
+
+
+# ---- DAC groups
+def test_group_errors_recover_a_known_draw():
+    groups = model_records.group_matrix()
+    nominal = 1e-5 * (10 + np.arange(32))
+    known = np.array([2e-7, -1e-8, 3e-8, -5e-8, 4e-8, 1e-7])
+    error, residual = model_records.group_errors(nominal + groups @ known, nominal)
+    assert np.allclose(error, known, atol=1e-12)
+    assert residual < 1e-12
+
+
+def test_replica_current_reads_nominal_and_extrapolates():
+    vb = np.linspace(0.5, 0.7, 32)
+    current = 1e-4 * np.exp((vb - 0.5) / 0.05)
+    assert np.allclose(model_records.replica_current(vb, vb, current), current)
+    beyond = model_records.replica_current(np.array([0.75]), vb, current)
+    assert beyond[0] == pytest.approx(1e-4 * math.exp(0.25 / 0.05), rel=1e-6)
+
+
+# ---- tone
+def test_band_offset_of_a_known_slope():
+    current = np.geomspace(0.4e-3, 2.4e-3, 9)
+    freq = np.linspace(2.08e9, 2.20e9, 13)
+    s21 = np.array([[13 - 2e-8 * (f - 2.14e9) for f in freq] for _ in current])
+    band = model_records.Band(current, freq, s21)
+    assert band.offset_db(2.17e9, 1e-3) == pytest.approx(-0.6, abs=1e-9)
+    assert band.offset_db(2.14e9, 1e-3) == pytest.approx(0.0, abs=1e-9)
+    with pytest.raises(ValueError):
+        band.offset_db(2.3e9, 1e-3)
+
+
+def test_power_error_moves_the_trip_one_for_one():
+    fit = ramp_fit()
+    current = np.geomspace(0.4e-3, 2.4e-3, 9)
+    freq = np.linspace(2.08e9, 2.20e9, 13)
+    flat = model_records.Band(current, freq, np.full((9, 13), 13.0))
+    assert model_records.tone_code(fit, flat)[0] == fit.code()
+    assert model_records.tone_code(fit, flat, 1.0)[0] == fit.code(-1.0 * fit.det_mv_per_db)
+    assert model_records.tone_code(fit, flat, 1.0)[0] < fit.code() < model_records.tone_code(fit, flat, -1.0)[0]
+
+
+def test_implied_offset_brackets_the_trip():
+    fit = ramp_fit()
+    s21 = [fit.s21_db(c) for c in range(32)]
+    code = fit.code()
+    low, high = model_records.implied_offset_mv(fit, s21, code)
+    assert low <= 0.0 < high
+    assert model_records.implied_offset_mv(fit, s21, 0)[0] == -math.inf
+
+
+# ---- records of other runs
+def test_cal_samples_missing_or_garbled_fail(tmp_path):
+    with pytest.raises(MeasureError):
+        model_records.cal_samples(tmp_path, "typical")
+    run = tmp_path / "spec" / "cal" / "typical"
+    run.mkdir(parents=True)
+    (run / "post.log").write_text("code = 12\nsweep_best_code = 14\n")
+    with pytest.raises(MeasureError):
+        model_records.cal_samples(tmp_path, "typical")
+
+
+def test_offset_sigma_needs_enough_samples(tmp_path):
+    for k in (1, 2):
+        run = tmp_path / "spec" / "offset" / f"typical_sample_{k}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"offset_mv = {0.1 * k}\n")
+    with pytest.raises(MeasureError):
+        model_records.offset_sigma(tmp_path, "typical")
+    (tmp_path / "spec" / "offset" / "typical_sample_2" / "run.log").write_text("offset_mv failed\n")
+    with pytest.raises(MeasureError):
+        model_records.sample_figures(tmp_path / "spec" / "offset", "typical", "run.log", "offset_mv")
+
+
+# ---- linearity
+def test_iip3_law_recovers_known_terms():
+    current = [0.5e-3, 1e-3, 1.5e-3, 2e-3]
+    iip3 = [-4.0 + 2.5 * math.log(i / 1e-3) for i in current]
+    p0, p1 = model_records.fit_iip3(current, iip3)
+    assert (p0, p1) == (pytest.approx(-4.0), pytest.approx(2.5))
+    assert model_records.iip3_law((p0, p1), 1e-3) == pytest.approx(-4.0)
+
+
+def test_iip3_law_with_temperature_recovers_known_terms():
+    current = [0.5e-3, 2e-3, 0.5e-3, 2e-3]
+    temps = [27, 27, -40, -40]
+    iip3 = [-4.0 - 0.5 * math.log(i / 1e-3) + 2.7 * (t - 27) / 100 for i, t in zip(current, temps)]
+    coef = model_records.fit_iip3(current, iip3, temps)
+    assert coef == (pytest.approx(-4.0), pytest.approx(-0.5), pytest.approx(2.7))
+    assert model_records.iip3_law(coef, 1e-3, 125) == pytest.approx(-4.0 + 2.7 * 0.98)

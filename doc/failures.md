@@ -223,3 +223,18 @@ each block. Runs named here are recorded under runs/.
     DAC's own output impedance at vb loads the bias feed. Fix: the core bench takes its bias
     from the DAC at code 16 with its reference scaled (benches/model/core.sp); the model then
     reads within 0.07 dB of the circuit at all 32 codes and five corners (runs/model).
+53. **The model's mismatch draws land beyond 6 LSB at the slow corners.** Of 5000 draws a corner,
+    12 at slow_hot and 1 each at slow_cold and fast_hot miss 6 LSB (27 at slow_cold and
+    slow_hot with a 0.7 mV offset sigma), while every 10-sample sign-off row holds
+    (runs/model-mismatch.md). Cause: the trip lands low at the slow corners (design review D6:
+    4 LSB at slow_cold and 2 at slow_hot with no mismatch), and the offset adds to it. Not
+    mended: centring the one threshold over the corners is the fix, and three recorded
+    attempts at the detector did not close D6 (signoff/pending model_mismatch_tail).
+54. **An IIP3 law in bias current alone missed its check runs by 3.6 dB** (slow_hot and
+    fast_hot at code 16). IIP3 follows temperature, about 3 dB per 100 K, more than process.
+    Fix: a temperature term in the law; the four check runs then lie within 0.72 dB
+    (runs/model-linearity.md).
+55. **The calibration tone's level sets the calibrated gain one for one.** At +1.5 dB of tone
+    power the model calibrates to 10.96 dB at slow_hot and 11.01 dB at slow_cold, below the
+    11.5 dB limit (runs/model-tone.md). Not a circuit change: the tone at rfin must be held
+    within about +-1 dB of -25 dBm, which the README and datasheet state.
