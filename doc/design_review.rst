@@ -115,7 +115,7 @@ The table holds every finding in the order in which it was raised.
      - Serious
      - One calibration transient at most 3 minutes; only the nodes needed are saved.
      - CI's time in runs/r12-ci-time.md.
-     - Met
+     - Open: 60 minutes with the model and five faults (signoff/pending r12_ci_time)
    * - S1
      - The calibration error budget exceeds 6 LSB once offset is counted at the slow corners.
      - Serious

@@ -40,17 +40,17 @@ The drawn cells are shown below (PNG from doc/layout_lna_core.py and doc/layout_
 
 ## 2. Results
 
-Every figure below comes from the whole `signoff run signoff/alfselfcal.toml` in `.ci/run` on a
-clean clone with an empty HOME (2026-12-24, 36 minutes on 8 cores), unless the row says
-otherwise. lna_core and bias_dac were simulated on their extracted layouts (equal fingers merged),
-peak_det, preamp and sa_latch on schematic transistors with estimated wire loads, at the five
-corners (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each bench at
-the code that the circuit chose in its own calibration transient. In that run one of the 30
-offset samples stopped on 'timestep too small'. The offset bench now sets gmin 1e-11, and a
-second clean-clone run of `.ci/run` (22 minutes) gave offset sigma 0.510 mV over the 30 samples
-and ended SIGNOFF OPEN for alfselfcal (only the rows in signoff/pending failed) and SIGNOFF PASS
-for lna_core and bias_dac, whose rows below come from it.
-The model, logic bench and flow rows are not built yet (signoff/pending).
+Every figure below comes from the whole `signoff run` of each configuration in `.ci/run` on a
+clean clone with an empty HOME (2026-12-24, commit 8a04db7), unless the row says otherwise.
+lna_core and bias_dac were simulated on their extracted layouts (equal fingers merged), and
+peak_det, preamp and sa_latch on schematic transistors with estimated wire loads. All five
+corners were run (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each
+bench at the code that the circuit chose in its own calibration transient. The model's row
+compares the model, fitted from block runs at each corner, with the whole circuit on
+transistors in the same run. Note that signoff labels every figure of a bench that holds any
+schematic cell "on the schematic". That run (60 minutes on 8 cores, 29 of them the five planted
+faults) ended SIGNOFF PASS for alfselfcal, lna_core and bias_dac. The project's own budgets and
+review runs that stay open are listed in signoff/pending.
 
 | row | limit | typical | worst over corners (where) | status |
 |---|---|---|---|---|
@@ -72,13 +72,20 @@ The model, logic bench and flow rows are not built yet (signoff/pending).
 | offset sigma, 10 samples at each corner (project row) | <= 0.7 mV | 0.582 mV | 0.691 mV (fast_hot) | met |
 | LU.b, own measure on both drawn cells | <= 20 um | 8.0 um | | met |
 | wide-line spacing, own measure | 0 | 0 | | met |
-| planted faults (layout ties, preamp load) | caught | 2 of 2 | | met |
+| planted faults (layout ties, preamp load, preamp inputs swapped, SAR clear, latch input pair) | caught | 5 of 5 | | met |
 | lna_core alone: S11 at nominal bias, extracted (`signoff run signoff/lna_core.toml`) | <= -8 dB | -14.21 dB | -10.64 dB (fast_hot) | met; DRC and LVS clean |
 | bias_dac alone: DNL over 32 codes, extracted (`signoff run signoff/bias_dac.toml`) | <= 0.5 LSB | 0.036 LSB | 0.054 LSB (fast_hot) | met; DRC and LVS clean |
-| model, logic bench and flow | | | | not built (pending) |
+| model against transistors, calibrated S21 (model bench) | <= 0.5 dB | 0.003 dB | 0.155 dB (fast_cold) | met |
+| logic bench failures, model's tables at five corners | 0 | 0 | | met |
+| unknown outputs after reset, Icarus | 0 | 0 | | met |
+| route violations, stock OpenROAD flow | 0 | 0 | | met |
+| setup slack, slow and fast corners, 5 % derate | >= 0 ns | 2.83 ns | | met |
+| hold slack, same | >= 0 ns | 0.199 ns | | met |
+| calibrated code error, 10 mismatch samples at slow_cold (project row) | <= 6 LSB | | 5 LSB | met |
 | stretch: S11 <= -10 dB | | -13.47 dB | -10.05 dB (fast_hot) | met (gates nothing) |
 | stretch: NF <= 3.0 dB at typical | | 2.61 dB | | met (gates nothing) |
 | stretch: gain step near the chosen code | | 0.152 dB | 0.127-0.181 dB | printed |
+| stretch: detector move for one code step (model bench) | | 0.633 mV | 0.433-0.757 mV | printed |
 
 Four records made outside CI complete the picture. runs/crossings.md holds the cal, offset,
 sparam and DAC benches at the four crossings of the ranges: every binding row holds, and the
@@ -87,6 +94,13 @@ holds the 10 mismatch samples at slow_cold (code error 2 to 5 LSB), now the proj
 cal_code_mismatch_slow. runs/ground-return.md adds 0.2 nH of ground return (K 1.08 at 10 GHz,
 S11 -12.30 dB at typical). runs/extraction-record.md sets the schematic against the extracted
 layout for every binding row at typical and its worst corner.
+
+The model's long records (runs/model-mismatch.md, model-tone.md, model-linearity.md) come from
+the recorded fits. Over 5000 mismatch draws a corner the calibration lands within 6 LSB in all
+but 12 draws at slow_hot and one each at slow_cold and fast_hot. The calibration tone at rfin
+must be held within about +-1 dB of -25 dBm, because its level sets the calibrated gain one for
+one (+1.5 dB gives 10.96 dB at slow_hot). IIP3 follows temperature more than code, and its worst
+is -7.2 dBm (fast_cold, code 31).
 
 Budgets and review runs still open (detector settling, conversion, trip over corners, ripple
 phase) are listed with their figures in signoff/pending and in the design review table
@@ -106,8 +120,9 @@ printed. `make calibrate CORNER=slow_cold` runs another corner (typical, slow_co
 fast_cold, fast_hot).
 
 The project needs the machine's tools: **`signoff`** (the sign-off command; `signoff help`),
-ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and Netgen (which signoff calls), and
-the IHP SG13G2 PDK under $PDK_ROOT. Python packages, the klayout module among them, come from
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and Netgen (which signoff calls),
+OpenROAD and Yosys with the stock OpenROAD flow under $FLOW_HOME, and the IHP SG13G2 PDK under
+$PDK_ROOT. Python packages, the klayout module among them, come from
 the registry (requirements.txt, into .venv by make). `.ci/run` installs what is missing and runs
 `make test`. **Only a last line of SIGNOFF PASS from `signoff run` is signed off.** SIGNOFF OPEN
 means that everything that failed stands in signoff/pending, which CI prints.

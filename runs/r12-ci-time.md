@@ -34,3 +34,11 @@ Why the earlier whole run took longer was not looked into (other runs may have s
 `.ci/run` on a clean clone with an empty HOME, 8 cores: 36 minutes for a run that failed one
 offset sample ('timestep too small'), then 1344 s (22.4 minutes) for the run with gmin 1e-11 in
 the offset bench, exit 0. The iip3 bench's 3 ps step takes about 9 minutes a corner.
+
+## With the model, logic and five faults
+
+The clean-clone `.ci/run` of commit 8a04db7 (2026-12-24, 18:58-19:58 UTC, empty HOME, 8 cores,
+nothing else running after the first minutes) took 3580 s: pytest 11 s, the alfselfcal spec
+1776 s (27 of 27 items), its five faults 1733 s, the two drawn cells under a minute each. All
+three configurations ended SIGNOFF PASS. This misses the 30-minute aim (signoff/pending
+r12_ci_time); the model fault, which runs the model bench at five corners, is its largest part.
