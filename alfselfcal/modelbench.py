@@ -40,25 +40,33 @@ def fixture_param(name):
     return float(found[1])
 
 
-def expand(path, drop):
-    """A deck file with its project includes inlined and the listed cells' subcircuits left out."""
-    lines = []
-    skipping = False
-    for line in Path(path).read_text().splitlines():
-        include = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if include:
-            target = (Path(path).parent / include[1]).resolve()
-            if ROOT in target.parents:
-                lines += expand(target, drop)
-                continue
+def without_cells(lines, drop):
+    """Lines with the subcircuits named in drop left out."""
+    kept, skipping = [], False
+    for line in lines:
         start = re.match(r"(?i)^\.subckt\s+(\S+)", line)
         if start and start[1].lower() in drop:
             skipping = True
         if not skipping:
-            lines.append(line)
+            kept.append(line)
         if skipping and re.match(r"(?i)^\.ends\b", line):
             skipping = False
+    return kept
+
+
+def inlined(path):
+    """A deck file's lines with its project includes inlined."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        include = re.match(r"(?i)^\.include\s+(\S+)", line)
+        target = (Path(path).parent / include[1]).resolve() if include else None
+        lines += inlined(target) if target and ROOT in target.parents else [line]
     return lines
+
+
+def expand(path, drop):
+    """A deck file with its project includes inlined and the listed cells' subcircuits left out."""
+    return without_cells(inlined(path), drop)
 
 
 def compose(deck, header, netlist, params=(), folder=None):
@@ -69,7 +77,7 @@ def compose(deck, header, netlist, params=(), folder=None):
     cells = Path(netlist).read_text()
     names = {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", cells)}
     kit_cells = {name for name in names if name.startswith("sg13g2_")}
-    own = "\n".join(expand_text(cells, kit_cells))
+    own = "\n".join(without_cells(cells.splitlines(), kit_cells))
     title, *body = expand(deck, names)
     # the given values follow the deck's own defaults, so that they win
     extra = [f".param {name}={value}" for name, value in params]
@@ -83,19 +91,6 @@ def compose(deck, header, netlist, params=(), folder=None):
     if not link.is_symlink():
         link.symlink_to(ROOT)
     return text.replace("$ROOT", "root")
-
-
-def expand_text(text, drop):
-    lines, skipping = [], False
-    for line in text.splitlines():
-        start = re.match(r"(?i)^\.subckt\s+(\S+)", line)
-        if start and start[1].lower() in drop:
-            skipping = True
-        if not skipping:
-            lines.append(line)
-        if skipping and re.match(r"(?i)^\.ends\b", line):
-            skipping = False
-    return lines
 
 
 def printed(log, name):
