@@ -4,6 +4,10 @@
 """Fits the model at one corner from block simulations, and checks it against the whole
 circuit's calibration on transistors in the same run.
 
+The DAC's run comes first (the core's bias range follows from it); then the core, the two
+detector runs and the whole circuit run side by side, each one single-threaded ngspice, so a
+corner takes about as long as the whole circuit's calibration alone.
+
 Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR set), once
 for each corner. Prints the figures as name = value and writes fit.json; exits non-zero
 when a simulation fails or an output can't be read.
@@ -13,6 +17,7 @@ import math
 import os
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -130,14 +135,20 @@ def run_core(header, netlist, folder, low, high):
     return current, s21, noise
 
 
-def run_detector(header, netlist, folder):
-    """Trip amplitude (latch-decided bisection) and det - ref moved per dB."""
+def run_trip(header, netlist, folder):
+    """Trip amplitude at the antenna (mV), by a latch-decided bisection."""
     dthr = ("dthr", fixture_param("vthr_off"))
     trip = kit.run(compose(BENCHES / "blocks/det_trip.sp", header, netlist, [dthr]),
                    Path(folder) / "trip", minutes=20)
+    return printed(trip, "trip_ain_mv")
+
+
+def run_step(header, netlist, folder):
+    """det - ref moved per dB of tone (mV/dB)."""
+    dthr = ("dthr", fixture_param("vthr_off"))
     step = kit.run(compose(BENCHES / "blocks/det_step.sp", header, netlist, [dthr, ("nstep", 1)]),
                    Path(folder) / "step")
-    return printed(trip, "trip_ain_mv"), abs(printed(step, "lsb_det_mv")) / STEP_DB
+    return abs(printed(step, "lsb_det_mv")) / STEP_DB
 
 
 def run_circuit(header, netlist, folder, vdd):
@@ -164,14 +175,19 @@ def main():
 
     dac = run_dac(header, netlist, folder / "dac")
     low, high = 0.85 * min(dac) / dac[16], 1.15 * max(dac) / dac[16]
-    current, s21, noise = run_core(header, netlist, folder / "core", low, high)
-    trip_ain, per_db = run_detector(header, netlist, folder / "det")
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        circuit = pool.submit(run_circuit, header, netlist, folder / "circuit", vdd)
+        trip = pool.submit(run_trip, header, netlist, folder / "det")
+        step = pool.submit(run_step, header, netlist, folder / "det")
+        core = pool.submit(run_core, header, netlist, folder / "core", low, high)
+        current, s21, noise = core.result()
+        trip_ain, per_db = trip.result(), step.result()
+        code_circuit, s21_circuit = circuit.result()
     fit = model.Fit(corner=corner, dac_current=dac, core_current=current, core_s21_db=s21,
                     core_nf_db=noise, trip_ain_mv=trip_ain, a_rf=fixture_param("a_rf"),
                     det_mv_per_db=per_db)
     fit.save(folder / "fit.json")
 
-    code_circuit, s21_circuit = run_circuit(header, netlist, folder / "circuit", vdd)
     code_model = fit.code()
     model_codes = np.array([fit.s21_db(c) for c in range(model.CODES)])
     print(f"bias current by code 0..31 (uA): " + " ".join(f"{i * 1e6:.2f}" for i in dac))

@@ -151,17 +151,21 @@ def iip3():
     run, vdd = folder(), supply()
     code, done, _ = calibration(run, vdd)
     print(f"code = {code}")
-    if not T_RELEASE + done < TWO_TONE_START:
-        raise MeasureError(f"calibration was done {done * 1e9:.0f} ns after release, after the two tones began (review R10)")
+    if not T_RELEASE + done < CAL_END:
+        raise MeasureError(f"calibration was not done by the end of its transient ({done * 1e9:.0f} ns after release)")
     block = measure.read_wrdata(run / "iip3_tran.txt")[0]
+    held = {measure.code_from_levels([column(block, line)[k] for line in CODE_LINES], vdd)
+            for k in (0, len(column(block, "time")) - 1)}
+    if held != {code}:
+        raise MeasureError(f"the two-tone run held code {sorted(held)}, not the calibrated {code} (review R1)")
     worst, low, high = measure.iip3_two_tone(column(block, "time"), column(block, "v(rfout)"), F1, F2,
                                              PIN_TONE_DBM, *IIP3_WINDOW)
     print(f"IIP3 by side (dBm): {low:.3f} below, {high:.3f} above")
     say("iip3_dbm", worst, ".3f")
 
 
-TWO_TONE_START = 580e-9   # benches/iip3.sp: the tone becomes two tones at t_two
-IIP3_WINDOW = (620e-9, 720e-9)   # 100 ns: whole periods of 2.11, 2.13, 2.15 and 2.17 GHz
+CAL_END = 620e-9               # benches/iip3.sp: the calibration transient's end, where the code is read
+IIP3_WINDOW = (50e-9, 150e-9)   # 100 ns of the two-tone run: whole periods of 2.11, 2.13, 2.15 and 2.17 GHz
 
 
 def main(argv):

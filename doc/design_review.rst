@@ -99,8 +99,10 @@ The table holds every finding in the order in which it was raised.
      - The latch's 20 MHz strobe lands on the IM3 bins.
      - Serious
      - strobe_en stops the latch's clock after done.
-     - Sign-off iip3 bench: two tones start after done, its post fails otherwise; sign-off
-       logic_bench checks strobe_en low after done and under force.
+     - Sign-off iip3 bench: the two tones run after the calibration, at its code held with the
+       strobe stopped (the FSM left out), and its post fails unless the code was read after
+       done and held through the two-tone run; sign-off logic_bench checks strobe_en low after
+       done and under force.
      - Covered
    * - R11
      - A dead comparator passes calibration at corners that land near a rail.

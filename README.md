@@ -58,7 +58,7 @@ review runs that stay open are listed in signoff/pending.
 | S21 highest in band, calibrated | <= 14.5 dB | 13.11 dB | 13.11 dB (typical) | met |
 | S11 worst in band | <= -8 dB | -13.47 dB | -10.05 dB (fast_hot) | met |
 | NF at 2.14 GHz (.noise, source at 290 K) | <= 4.5 dB | 2.61 dB | 3.34 dB (fast_hot) | met |
-| IIP3, two tones of -40 dBm at 2.13/2.15 GHz after done | >= -12 dBm | -3.70 dBm | -5.59 dBm (fast_cold) | met |
+| IIP3, two tones of -40 dBm at 2.13/2.15 GHz at the calibrated code, strobe stopped | >= -12 dBm | -3.70 dBm | -5.59 dBm (fast_cold) | met |
 | Rollett K, 0.1-10 GHz, codes 0, 31, calibrated | > 1 | 3.08 | 2.63 (fast_hot) | met |
 | abs(Delta), same | < 1 | 0.933 | 0.937 (fast_cold) | met |
 | calibration time after release | <= 500 ns | 303.1 ns | 303.3 ns (slow_cold) | met |
