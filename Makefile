@@ -73,7 +73,9 @@ model-tone: venv rtl layout extracted
 	$(PYTHON) -m alfselfcal.model_records tone --check $(RECORDS)/tone-check \
 	  --cells $(RECORDS)/tone-check/spec/cal_nominal/typical/cells.spice
 
-# About 20 minutes on 2 cores: eight two-tone runs at forced codes, 3 ps largest step
+# About 150 minutes on 2 cores: twelve two-tone runs at forced codes (3 ps largest step; four of them
+# typical at 1.08 and 1.32 V), then one-tone level searches for 1 dB compression at the same twelve
+# points (10 ps, and 3 ps at one point)
 model-linearity: venv rtl
 	$(PYTHON) -m alfselfcal.model_records linearity --workers 2
 

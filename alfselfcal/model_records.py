@@ -17,7 +17,8 @@ The laws added to the model's own:
                  G(I(c)) + dG + D(f, I(c)) > G_trip - dP + v_os / k_det
     tone         D(f, I) = G(f, I) - G(f0, I), the core's S21 off band centre
     linearity    IIP3 = p0 + p1 ln(I / 1 mA) [+ p2 (T - 27 C) / 100 K], dBm, fitted to
-                 two-tone runs
+                 two-tone runs, and P1dB = p0 + p1 ln(I / 1 mA) + p2 (T - 27 C) / 100 K,
+                 dBm, fitted to one-tone level searches
 
 C_dac is the covariance of the six group errors e over seeded mismatch runs of the DAC,
 v_os the chain's offset (sigma from the offset bench at the corner), dG a gain shift common
@@ -26,9 +27,11 @@ frequency. The calibrated S21 is G(I(c*)) + dG at band centre.
 """
 
 import argparse
+import concurrent.futures
 import datetime
 import math
 import multiprocessing
+import os
 import re
 import subprocess
 import sys
@@ -354,9 +357,10 @@ def tone_check(folder, corner="typical"):
 IIP3_PIN_DBM = -40.0
 
 
-def iip3_run(corner, code, folder, tmax="3p"):
-    """IIP3 (dBm, the worse side) of a two-tone run at a forced code (benches/runs/iip3_level.sp)."""
-    deck = blockrun.compose(iip3sweep.BENCH, corner, params=[
+def iip3_run(corner, code, folder, tmax="3p", vdd=None):
+    """IIP3 (dBm, the worse side) of a two-tone run at a forced code (benches/runs/iip3_level.sp);
+    vdd replaces the corner's supply."""
+    deck = blockrun.compose(iip3sweep.BENCH, corner, vdd=vdd, params=[
         f"a_two={iip3sweep.open_circuit(IIP3_PIN_DBM):.6g}", "two=1", f"force_a={code}", f"force_b={code}"])
     simulate(deck.replace("tran 10p 300n 0 10p", f"tran 10p 300n 0 {tmax}"), folder, "iip3_tran.txt", minutes=60)
     block = measure.read_wrdata(Path(folder) / "iip3_tran.txt")[0]
@@ -369,24 +373,104 @@ def iip3_run(corner, code, folder, tmax="3p"):
     return min(low, high)
 
 
-def fit_iip3(currents, iip3_dbm, temps=None):
-    """Least-squares terms of IIP3 = p0 + p1 ln(I / 1 mA) [+ p2 (T - 27 C) / 100 K], dBm."""
+def tone_run(corner, code, pin_dbm, folder, tmax="3p", vdd=None):
+    """Output power (dBm) of the fundamental of one 2.13 GHz tone at a forced code.
+
+    benches/runs/iip3_level.sp with two = 0, composed and read as the two-tone runs are
+    (same window and Fourier routine); vdd replaces the corner's supply.
+    """
+    deck = blockrun.compose(iip3sweep.BENCH, corner, vdd=vdd, params=[
+        f"a_two={iip3sweep.open_circuit(pin_dbm):.6g}", "two=0", f"force_a={code}", f"force_b={code}"])
+    simulate(deck.replace("tran 10p 300n 0 10p", f"tran 10p 300n 0 {tmax}"), folder, "iip3_tran.txt", minutes=60)
+    block = measure.read_wrdata(Path(folder) / "iip3_tran.txt")[0]
+    (a1,) = measure.tone_amplitudes(column(block, "time"), column(block, "v(rfout)"), *iip3sweep.WINDOW,
+                                    [iip3sweep.F1], points=16384)
+    return measure.dbm(a1)
+
+
+def p1db(levels_dbm, gains_db, reference_db=None):
+    """Input-referred 1 dB compression (dBm): where the gain first falls 1 dB below its
+    small-signal value, linear in dB between the two levels that bracket it.
+
+    reference_db is the small-signal gain; without it, the gain at the lowest level. A curve
+    that never falls 1 dB below it raises (a point that wasn't reached isn't guessed).
+    """
+    order = np.argsort(levels_dbm)
+    levels, gains = np.asarray(levels_dbm, float)[order], np.asarray(gains_db, float)[order]
+    drop = (gains[0] if reference_db is None else reference_db) - gains - 1.0
+    below = np.nonzero(drop >= 0)[0]
+    if not len(below) or below[0] == 0:
+        raise MeasureError(f"the gain does not fall 1 dB below its small-signal value between "
+                           f"{levels[0]:g} and {levels[-1]:g} dBm, or falls at the lowest level")
+    k = below[0]
+    return float(levels[k - 1] + (levels[k] - levels[k - 1]) * -drop[k - 1] / (drop[k] - drop[k - 1]))
+
+
+def fit_iip3(currents, iip3_dbm, temps=None, vdds=None):
+    """Least-squares terms of IIP3 or P1dB = p0 + p1 ln(I / 1 mA) [+ p2 (T - 27 C) / 100 K
+    [+ p3 (VDD - 1.2 V) / 0.1 V]], dBm."""
     x = np.log(np.asarray(currents) / model.I_REF)
     columns = [np.ones_like(x), x] + ([] if temps is None else [(np.asarray(temps, float) - T_REF) / 100])
+    columns += [] if vdds is None else [(np.asarray(vdds, float) - V_REF) / V_STEP]
     coef, *_ = np.linalg.lstsq(np.column_stack(columns), np.asarray(iip3_dbm, float), rcond=None)
     return tuple(float(c) for c in coef)
 
 
-def iip3_law(coef, current, temp=None):
+def iip3_law(coef, current, temp=None, vdd=None):
     value = coef[0] + coef[1] * math.log(current / model.I_REF)
     if len(coef) > 2:
         value += coef[2] * ((T_REF if temp is None else temp) - T_REF) / 100
+    if len(coef) > 3:
+        value += coef[3] * ((V_REF if vdd is None else vdd) - V_REF) / V_STEP
     return value
 
 
 T_REF = 27.0
+V_REF, V_STEP = 1.2, 0.1
 IIP3_FIT = [("typical", 8), ("typical", 24), ("fast_cold", 8), ("fast_cold", 24)]
 IIP3_CHECK = [("typical", 16), ("slow_hot", 16), ("slow_cold", 16), ("fast_hot", 16)]
+
+# 1 dB compression search
+P1DB_SMALL_DBM = -40.0     # small-signal reference, about 35 dB below compression
+P1DB_START_DBM = -12.0
+P1DB_STEP_DB   = 2.0       # halved twice in the last step, so the crossing lies in 0.5 dB
+P1DB_TOP_DBM   = 6.0
+P1DB_TMAX      = "10p"
+P1DB_STEP_CHECK = ("typical", 16)   # run again at the two-tone runs' 3 ps
+# extra fit runs off the five sign-off corners: typical's process and temperature with another
+# supply, so that supply is no longer tied to temperature in the fit (fast_cold is 1.32 V at -40 C)
+P1DB_SUPPLY_FIT = [("typical", 8, 1.08), ("typical", 24, 1.08), ("typical", 8, 1.32), ("typical", 24, 1.32)]
+
+
+def p1db_search(corner, code, folder, tmax=P1DB_TMAX, vdd=None):
+    """(levels, gains dB, P1dB dBm) of one-tone runs at a forced code (vdd: another supply).
+
+    After the small-signal level, 2 dB steps up from -12 dBm (or down, when -12 dBm is already
+    1 dB compressed) until the gain crosses 1 dB below its small-signal value, then two
+    halvings of that step. Runs go to FOLDER/pin_LEVEL.
+    """
+    found = {}
+
+    def compressed(level):
+        found[level] = tone_run(corner, code, level, Path(folder) / f"pin_{level:g}", tmax, vdd) - level
+        return found[level] <= found[P1DB_SMALL_DBM] - 1.0
+
+    compressed(P1DB_SMALL_DBM)
+    level = P1DB_START_DBM
+    step = P1DB_STEP_DB if not compressed(level) else -P1DB_STEP_DB
+    while True:
+        if not P1DB_SMALL_DBM < level + step <= P1DB_TOP_DBM:
+            raise MeasureError(f"{corner} code {code}: no 1 dB compression found up to {P1DB_TOP_DBM:g} dBm")
+        level += step
+        if compressed(level) == (step > 0):
+            break
+    low, high = sorted((level - step, level))
+    for _ in range(2):
+        middle = (low + high) / 2
+        low, high = (low, middle) if compressed(middle) else (middle, high)
+    levels = sorted(found)
+    gains = [found[value] for value in levels]
+    return levels, gains, p1db(levels, gains, found[P1DB_SMALL_DBM])
 
 
 # ---- records
@@ -553,9 +637,15 @@ def record_mismatch(args, command):
                      f"{low} | {high} | {differs} |")
         if case == "all terms":
             errors_all[corner] = error
-    lines += ["", "The histogram of the code error with all terms is doc/model_code_error.png.", "",
-              "![code error](../doc/model_code_error.png)", ""]
-    histogram_png(errors_all, ROOT / "doc" / "model_code_error.png")
+    # the committed record's plot is doc/model_code_error.png; a record written elsewhere
+    # (--record) keeps its plot beside it, so that a trial never overwrites the committed one
+    record = Path(args.record).resolve()
+    png = (ROOT / "doc" / "model_code_error.png" if record == (RUNS / "model-mismatch.md").resolve()
+           else record.with_suffix(".png"))
+    shown = os.path.relpath(png, record.parent)
+    lines += ["", f"The histogram of the code error with all terms is {relative(png)}.", "",
+              f"![code error]({shown})", ""]
+    histogram_png(errors_all, png)
 
     # transistor samples
     if samples:
@@ -692,43 +782,80 @@ def record_linearity(args, command):
     build = Path(args.build)
     fits = load_fits()
     jobs = IIP3_FIT + IIP3_CHECK
+    supply_iip3 = [(c, k, build / "iip3" / f"{c}_c{k}_v{v:g}", "3p", v) for c, k, v in P1DB_SUPPLY_FIT]
     with multiprocessing.get_context("fork").Pool(args.workers) as pool:
-        values = pool.starmap(iip3_run, [(c, k, build / "iip3" / f"{c}_c{k}") for c, k in jobs])
+        values = pool.starmap(iip3_run, [(c, k, build / "iip3" / f"{c}_c{k}") for c, k in jobs] + supply_iip3)
     runs = dict(zip(jobs, values))
+    # keyed (corner, code, supply), as for 1 dB compression: the sign-off points at their own supply
+    volts = {(c, k, kit.CORNERS[c][1]): value for (c, k), value in runs.items()}
+    volts.update(zip(P1DB_SUPPLY_FIT, values[len(jobs):]))
+    searches = [(c, k, build / "p1db" / f"{c}_c{k}", P1DB_TMAX, None) for c, k in jobs]
+    searches.insert(0, (*P1DB_STEP_CHECK, build / "p1db-3ps" / "{}_c{}".format(*P1DB_STEP_CHECK), "3p", None))
+    searches += [(c, k, build / "p1db" / f"{c}_c{k}_v{v:g}", P1DB_TMAX, v) for c, k, v in P1DB_SUPPLY_FIT]
+    with concurrent.futures.ThreadPoolExecutor(args.workers) as pool:
+        found = list(pool.map(lambda search: p1db_search(*search), searches))
+    # keyed (corner, code, supply): the sign-off points at their corner's own supply
+    compression = {(c, k, kit.CORNERS[c][1]): result for (c, k), result in zip(jobs, found[1:])}
+    compression.update({job: result for job, result in zip(P1DB_SUPPLY_FIT, found[1 + len(jobs):])})
     temp = {corner: kit.CORNERS[corner][2] for corner in CORNERS}
-    current = {(c, k): fits[c].dac_current[k] for c, k in jobs}
+    current = {(c, k): fits[c].dac_current[k] for c, k in jobs + [(c, k) for c, k, _ in P1DB_SUPPLY_FIT]}
     plain = fit_iip3([current[j] for j in IIP3_FIT], [runs[j] for j in IIP3_FIT])
     warm = fit_iip3([current[j] for j in IIP3_FIT], [runs[j] for j in IIP3_FIT], [temp[c] for c, _ in IIP3_FIT])
+    fit_runs = [(c, k, kit.CORNERS[c][1]) for c, k in IIP3_FIT] + P1DB_SUPPLY_FIT
+    supply = fit_iip3([current[c, k] for c, k, _ in fit_runs], [volts[j] for j in fit_runs],
+                      [temp[c] for c, _, _ in fit_runs], [v for _, _, v in fit_runs])
+    law = fit_iip3([current[j] for j in IIP3_FIT], [compression[c, k, kit.CORNERS[c][1]][2] for c, k in IIP3_FIT],
+                   [temp[c] for c, _ in IIP3_FIT])   # P1dB in the form of law B, sign-off fit points only
+    supply_law = fit_iip3([current[c, k] for c, k, _ in fit_runs], [compression[j][2] for j in fit_runs],
+                          [temp[c] for c, _, _ in fit_runs], [v for _, _, v in fit_runs])
+    tone_folders = [search[2] / f"pin_{level:g}" for search, result in zip(searches, found) for level in result[0]]
     lines = header("Linearity against code and corner, model", command, [
-        f"IIP3 was simulated ({ngspice_version()}, runs ended {finished(build / 'iip3' / f'{c}_c{k}' for c, k in jobs)}, "
+        f"IIP3 was simulated ({ngspice_version()}, runs ended {finished([build / 'iip3' / f'{c}_c{k}' for c, k in jobs] + [j[2] for j in supply_iip3])}, "
         f"record written {now()}) with two tones of {IIP3_PIN_DBM:g} dBm each at "
         "2.13 and 2.15 GHz, the code forced through the logic's force mode (benches/runs/iip3_level.sp as "
         "alfselfcal.iip3sweep composes it, 3 ps largest step, window 200-300 ns), on schematic transistors "
         "with estimated wire loads, and read as the worse side. The laws take I as the fit's DAC current at "
-        "that code and corner (runs/model/fit_CORNER.json) and T as the corner's temperature. Both laws were "
-        "fitted to the runs marked fit and checked on the runs marked check, which no fit used. Generated by "
+        "that code and corner (runs/model/fit_CORNER.json), T as the corner's temperature and VDD as the run's "
+        "supply. Laws A and B were fitted to the four runs marked fit at the sign-off corners; law C adds a "
+        "supply term and was fitted to those and to four runs off the five sign-off corners, "
+        + ", ".join(f"{c} code {k} at {v:g} V" for c, k, v in P1DB_SUPPLY_FIT)
+        + " (the corner's process and temperature with another supply, I the corner's fit DAC current at "
+        f"{kit.CORNERS[P1DB_SUPPLY_FIT[0][0]][1]:g} V). All three laws were checked on the runs marked check, which "
+        "no fit used. 1 dB "
+        "compression was simulated at the same points with one tone, and at four more points off the "
+        "sign-off corners (section 4). Generated by "
         "alfselfcal.model_records with the command below."])
-    lines += ["## 1. Laws", "", "The two laws are given below with their least-squares terms.", "",
-              "| law | p0 (dBm) | p1 (dB per unit of ln I) | p2 (dB per 100 K) |", "|---|---|---|---|",
-              f"| A: p0 + p1 ln(I / 1 mA) | {plain[0]:.3f} | {plain[1]:.3f} | |",
-              f"| B: p0 + p1 ln(I / 1 mA) + p2 (T - 27 C) / 100 K | {warm[0]:.3f} | {warm[1]:.3f} | {warm[2]:.3f} |",
+    lines += ["## 1. Laws", "", "The three laws are given below with their least-squares terms.", "",
+              "| law | p0 (dBm) | p1 (dB per unit of ln I) | p2 (dB per 100 K) | p3 (dB per 0.1 V) |",
+              "|---|---|---|---|---|",
+              f"| A: p0 + p1 ln(I / 1 mA) | {plain[0]:.3f} | {plain[1]:.3f} | | |",
+              f"| B: p0 + p1 ln(I / 1 mA) + p2 (T - 27 C) / 100 K | {warm[0]:.3f} | {warm[1]:.3f} | {warm[2]:.3f} | |",
+              f"| C: p0 + p1 ln(I / 1 mA) + p2 (T - 27 C) / 100 K + p3 (VDD - 1.2 V) / 0.1 V | {supply[0]:.3f} | "
+              f"{supply[1]:.3f} | {supply[2]:.3f} | {supply[3]:.3f} |",
               "", "## 2. Transistor runs against the laws", "",
-              "| corner | code | I (uA) | IIP3 transistors (dBm) | law A (dBm) | gap A (dB) | law B (dBm) | "
-              "gap B (dB) | use |", "|---|---|---|---|---|---|---|---|---|"]
-    gaps = {"A": [], "B": []}
-    for (corner, code), value in runs.items():
-        a, b = iip3_law(plain, current[corner, code]), iip3_law(warm, current[corner, code], temp[corner])
+              "Laws A and B were not fitted to the runs off the sign-off corners, so their gaps there are checks "
+              "of them too.", "",
+              "| corner | code | VDD (V) | I (uA) | IIP3 transistors (dBm) | law A (dBm) | gap A (dB) | law B (dBm) | "
+              "gap B (dB) | law C (dBm) | gap C (dB) | use |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    gaps = {"A": [], "B": [], "C": []}
+    signoff_fit = [(c, k, kit.CORNERS[c][1]) for c, k in IIP3_FIT]
+    for corner, code, vdd in signoff_fit + P1DB_SUPPLY_FIT + [j for j in volts if j not in signoff_fit + P1DB_SUPPLY_FIT]:
+        value, i = volts[corner, code, vdd], current[corner, code]
+        a, b, c = iip3_law(plain, i), iip3_law(warm, i, temp[corner]), iip3_law(supply, i, temp[corner], vdd)
         use = "fit" if (corner, code) in IIP3_FIT else "check"
+        use = use if vdd == kit.CORNERS[corner][1] else "fit for C, off the sign-off corners"
         if use == "check":
             gaps["A"].append(abs(a - value))
             gaps["B"].append(abs(b - value))
-        lines.append(f"| {corner} | {code} | {1e6 * current[corner, code]:.1f} | {value:.2f} | {a:.2f} | "
-                     f"{a - value:+.2f} | {b:.2f} | {b - value:+.2f} | {use} |")
-    lines += ["", f"Largest gap on the checks: law A {max(gaps['A']):.2f} dB, law B {max(gaps['B']):.2f} dB.", "",
+            gaps["C"].append(abs(c - value))
+        lines.append(f"| {corner} | {code} | {vdd:g} | {1e6 * i:.1f} | {value:.2f} | {a:.2f} | {a - value:+.2f} | "
+                     f"{b:.2f} | {b - value:+.2f} | {c:.2f} | {c - value:+.2f} | {use} |")
+    lines += ["", f"Largest gap on the checks: law A {max(gaps['A']):.2f} dB, law B {max(gaps['B']):.2f} dB, "
+              f"law C {max(gaps['C']):.2f} dB.", "",
               "## 3. IIP3 against code and corner, law B", "",
               "IIP3 (dBm) from law B at each corner's DAC currents. The calibrated code is the model's c* at that "
               "corner, and the limit is -12 dBm. Codes 0 and 31 lie outside the codes that the fit and the checks "
-              "used (8 to 24), so their figures are extrapolated. 1 dB compression was not simulated.", "",
+              "used (8 to 24), so their figures are extrapolated.", "",
               "| corner | code 0 | code 8 | code 16 | code 24 | code 31 | calibrated code | IIP3 there |",
               "|---|---|---|---|---|---|---|---|"]
     for corner in CORNERS:
@@ -737,8 +864,96 @@ def record_linearity(args, command):
         code = fit.code()
         lines.append(f"| {corner} | " + " | ".join(row) + f" | {code} | "
                      f"{iip3_law(warm, fit.dac_current[code], temp[corner]):.2f} |")
+    lines += compression_section(fits, searches, found, compression, (law, supply_law), runs, current, temp,
+                                 tone_folders)
     Path(args.record).write_text("\n".join(lines).rstrip() + "\n")
     return 0
+
+
+def compression_section(fits, searches, found, compression, laws, iip3, current, temp, folders):
+    """Section 4 of the linearity record: 1 dB compression on transistors and its laws.
+
+    compression is keyed (corner, code, supply); laws is (the law without a supply term, the
+    law with one).
+    """
+    (_, check_gains, check_p1db), (corner, code) = found[0], P1DB_STEP_CHECK
+    law, supply_law = laws
+    step = compression[corner, code, kit.CORNERS[corner][1]]
+    extra = sorted({corner for corner, _, _ in P1DB_SUPPLY_FIT})
+    process = ", ".join(f"{c} ({kit.CORNERS[c][0]}, {kit.CORNERS[c][2]:g} C)" for c in extra)
+    volts = " and ".join(f"{v:g} V" for v in sorted({v for _, _, v in P1DB_SUPPLY_FIT}))
+    codes = " and ".join(str(k) for k in sorted({k for _, k, _ in P1DB_SUPPLY_FIT}))
+    lines = ["", "## 4. 1 dB compression", "",
+             f"Input-referred 1 dB compression was simulated ({ngspice_version()}, runs ended {finished(folders)}) "
+             "with one tone at 2.13 GHz, the same deck with two = 0, composed and read as the two-tone runs are "
+             "(window 200-300 ns, the same Fourier routine) at the same forced codes and corners, but with a "
+             f"{P1DB_TMAX.replace('p', ' ps')} largest step. The small-signal gain is the gain at {P1DB_SMALL_DBM:g} dBm. "
+             f"From {P1DB_START_DBM:g} dBm the level rises in {P1DB_STEP_DB:g} dB steps until the gain has fallen 1 dB "
+             "below the small-signal gain, and that step is then halved twice, so the crossing lies between two "
+             f"levels {P1DB_STEP_DB / 4:g} dB apart and is interpolated linearly in dB between them. At {corner} code "
+             f"{code} the search was also run at the two-tone runs' 3 ps step, giving {check_p1db:.3f} dBm against "
+             f"{step[2]:.3f} dBm at {P1DB_TMAX.replace('p', ' ps')}, with small-signal gains of "
+             f"{check_gains[0]:.3f} and {step[1][0]:.3f} dB. The specification sets no limit "
+             "on 1 dB compression (its one linearity row is IIP3).", "",
+             "Two laws are given. The first has the form of law B and is fitted to the same four fit points as "
+             "IIP3. In those points supply and temperature move together ("
+             + " and ".join(f"{c} {kit.CORNERS[c][1]:g} V at {kit.CORNERS[c][2]:g} C"
+                            for c in sorted({c for c, _ in IIP3_FIT}))
+             + "), so its p2 carries the supply's effect as well as the temperature's. The second adds a supply "
+             f"term and is fitted to the same four points and to four more runs off the five sign-off corners: "
+             f"{process} at codes {codes} with the supply set to {volts} instead of the corner's "
+             f"{kit.CORNERS[extra[0]][1]:g} V. These runs take I as {extra[0]}'s fit DAC current at that code "
+             f"(at {kit.CORNERS[extra[0]][1]:g} V), so p3 also holds any change of the DAC current with the supply. "
+             "Both laws are checked on the same four check points as IIP3, each at its corner's own supply, "
+             "which neither fit used. Their least-squares terms are given below.", "",
+             "| law | p0 (dBm) | p1 (dB per unit of ln I) | p2 (dB per 100 K) | p3 (dB per 0.1 V) |",
+             "|---|---|---|---|---|",
+             f"| P1dB old: p0 + p1 ln(I / 1 mA) + p2 (T - 27 C) / 100 K | {law[0]:.3f} | {law[1]:.3f} | "
+             f"{law[2]:.3f} | |",
+             f"| P1dB new: p0 + p1 ln(I / 1 mA) + p2 (T - 27 C) / 100 K + p3 (VDD - 1.2 V) / 0.1 V | "
+             f"{supply_law[0]:.3f} | {supply_law[1]:.3f} | {supply_law[2]:.3f} | {supply_law[3]:.3f} |",
+             "", "The transistor runs are compared with both laws below. P1dB - IIP3 takes IIP3 from section 2 (a "
+             "memoryless cubic amplifier would give -9.6 dB); the runs off the sign-off corners have no two-tone "
+             "run. The old law was not fitted to the supply runs, so its gaps there are checks of it too.", "",
+             "| corner | code | VDD (V) | I (uA) | small-signal gain (dB) | P1dB transistors (dBm) | old law (dBm) | "
+             "gap old (dB) | new law (dBm) | gap new (dB) | P1dB - IIP3 (dB) | use |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    gaps = {"old": [], "new": []}
+    signoff_fit = [(c, k, kit.CORNERS[c][1]) for c, k in IIP3_FIT]
+    order = signoff_fit + P1DB_SUPPLY_FIT + [job for job in compression if job not in signoff_fit + P1DB_SUPPLY_FIT]
+    for corner, code, vdd in order:
+        levels, gains, value = compression[corner, code, vdd]
+        old = iip3_law(law, current[corner, code], temp[corner])
+        new = iip3_law(supply_law, current[corner, code], temp[corner], vdd)
+        signoff = vdd == kit.CORNERS[corner][1]
+        use = ("fit" if (corner, code) in IIP3_FIT else "check") if signoff else "fit, off the sign-off corners"
+        if use == "check":
+            gaps["old"].append(abs(old - value))
+            gaps["new"].append(abs(new - value))
+        spread = f"{value - iip3[corner, code]:+.2f}" if signoff else ""
+        lines.append(f"| {corner} | {code} | {vdd:g} | {1e6 * current[corner, code]:.1f} | {gains[0]:.3f} | "
+                     f"{value:.2f} | {old:.2f} | {old - value:+.2f} | {new:.2f} | {new - value:+.2f} | {spread} | "
+                     f"{use} |")
+    lines += ["", f"Largest gap on the checks: old law {max(gaps['old']):.2f} dB, new law {max(gaps['new']):.2f} dB.",
+              "", "Each search ran the levels below, given as input power (dBm) with the gain's fall from its "
+              "small-signal value (dB) in parentheses.", "",
+              "| corner | code | VDD (V) | step | levels |", "|---|---|---|---|---|"]
+    for (corner, code, _, tmax, vdd), (levels, gains, _) in zip(searches, found):
+        runs = ", ".join(f"{level:g} ({gains[0] - gain:.3f})" for level, gain in zip(levels[1:], gains[1:]))
+        supply = kit.CORNERS[corner][1] if vdd is None else vdd
+        lines.append(f"| {corner} | {code} | {supply:g} | {tmax.replace('p', ' ps')} | {runs} |")
+    lines += ["", "P1dB (dBm) from the new law at each corner's DAC currents, temperature and supply is given below. "
+              "The calibrated code is the model's c* at that corner. Codes 0 and 31 lie outside the codes that the "
+              "fit and the checks used, so their figures are extrapolated.", "",
+              "| corner | code 0 | code 8 | code 16 | code 24 | code 31 | calibrated code | P1dB there |",
+              "|---|---|---|---|---|---|---|---|"]
+    for corner in CORNERS:
+        fit, vdd = fits[corner], kit.CORNERS[corner][1]
+        row = [f"{iip3_law(supply_law, fit.dac_current[k], temp[corner], vdd):.2f}" for k in (0, 8, 16, 24, 31)]
+        code = fit.code()
+        lines.append(f"| {corner} | " + " | ".join(row) + f" | {code} | "
+                     f"{iip3_law(supply_law, fit.dac_current[code], temp[corner], vdd):.2f} |")
+    return lines
 
 
 def main(argv=None):

@@ -162,3 +162,58 @@ def test_iip3_law_with_temperature_recovers_known_terms():
     coef = model_records.fit_iip3(current, iip3, temps)
     assert coef == (pytest.approx(-4.0), pytest.approx(-0.5), pytest.approx(2.7))
     assert model_records.iip3_law(coef, 1e-3, 125) == pytest.approx(-4.0 + 2.7 * 0.98)
+
+
+def test_law_with_supply_separates_supply_from_temperature():
+    # the four sign-off fit points tie supply to temperature (1.2 V 27 C, 1.32 V -40 C); the
+    # runs at 27 C and 1.08 / 1.32 V untie them, so the fit recovers all four terms
+    current = [0.2e-3, 0.35e-3, 0.15e-3, 0.3e-3, 0.2e-3, 0.35e-3, 0.2e-3, 0.35e-3]
+    temps = [27, 27, -40, -40, 27, 27, 27, 27]
+    vdds = [1.2, 1.2, 1.32, 1.32, 1.08, 1.08, 1.32, 1.32]
+    p1db = [-14.0 - 5.8 * math.log(i / 1e-3) + 1.1 * (t - 27) / 100 + 0.55 * (v - 1.2) / 0.1
+            for i, t, v in zip(current, temps, vdds)]
+    coef = model_records.fit_iip3(current, p1db, temps, vdds)
+    assert coef == (pytest.approx(-14.0), pytest.approx(-5.8), pytest.approx(1.1), pytest.approx(0.55))
+    assert model_records.iip3_law(coef, 1e-3, -40, 1.08) == pytest.approx(-14.0 - 1.1 * 0.67 - 0.55 * 1.2)
+    assert model_records.iip3_law(coef, 1e-3) == pytest.approx(-14.0)   # 27 C and 1.2 V by default
+    # without the supply runs the fit has one point per (T, VDD) pair, and the temperature term
+    # takes the supply's share: the old law's p2 is the sum along the tie
+    old = model_records.fit_iip3(current[:4], p1db[:4], temps[:4])
+    assert old[2] == pytest.approx(1.1 - 0.55 * 0.12 / 0.1 * 100 / 67)
+
+
+
+def cubic_gain(levels, p1db_dbm, small_db=14.0):
+    """Gain (dB) of y = x - k x^3 at one tone, with k set for 1 dB compression at p1db_dbm.
+
+    The fundamental's gain is 1 - 3 k A^2 / 4, and A^2 is proportional to the input power.
+    """
+    drop = (1 - 10 ** (-1 / 20)) * 10 ** ((np.asarray(levels, float) - p1db_dbm) / 10)
+    return small_db + 20 * np.log10(1 - drop)
+
+
+def test_p1db_of_a_cubic_amplifier():
+    levels = [-40.0] + list(np.arange(-20.0, -5.0, 1.0))
+    found = model_records.p1db(levels, cubic_gain(levels, -12.3))
+    assert found == pytest.approx(-12.3, abs=0.05)
+
+
+def test_p1db_is_exact_on_a_straight_gain():
+    levels = [-40, -16, -14, -12, -10]
+    gains = [15.0, 15.0, 14.5, 13.5, 12.5]
+    assert model_records.p1db(levels, gains) == pytest.approx(-13.0)
+    assert model_records.p1db(levels, gains, reference_db=15.5) == pytest.approx(-14.0)
+
+
+def test_p1db_takes_the_first_crossing_after_expansion():
+    levels = [-40, -20, -16, -12, -8, -4]
+    gains = [14.0, 14.4, 13.5, 12.5, 13.2, 11.0]
+    assert model_records.p1db(list(reversed(levels)), list(reversed(gains))) == pytest.approx(-14.0)
+
+
+def test_p1db_needs_a_bracket():
+    levels = [-40, -20, -10]
+    with pytest.raises(MeasureError):
+        model_records.p1db(levels, [14.0, 13.9, 13.2])
+    with pytest.raises(MeasureError):
+        model_records.p1db(levels, [14.0, 13.9, 13.2], reference_db=16.0)

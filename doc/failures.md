@@ -238,3 +238,49 @@ each block. Runs named here are recorded under runs/.
     power the model calibrates to 10.96 dB at slow_hot and 11.01 dB at slow_cold, below the
     11.5 dB limit (runs/model-tone.md). Not a circuit change: the tone at rfin must be held
     within about +-1 dB of -25 dBm, which the README and datasheet state.
+
+## Latch (third cut: tail cut once decided)
+
+56. **The latch's regenerative pairs reached its input at 0.68 of their offset.** A 5 mV source
+    in the NMOS regenerative pair's gate moved the first cut's offset by 3.4 mV; the input
+    pair's gm/Id was low (20 um2 at l=1u on a w=2u tail). Fix: a wide, short input pair
+    (45 um2, l=0.5u) on a weak tail (w=1u l=0.5u) runs near weak inversion: 0.34
+    (runs/attempts/latch-short-pair, latch-gated-tail).
+57. **The PMOS pair's length mismatch gave 0.5 mV that did not scale with its area.** One PMOS
+    2 nm longer moved the offset by -0.36 mV: a capacitance imbalance at sn and rn, not a
+    threshold term. Fix: the same higher gm/Id (0.12-0.15 mV).
+58. **An input pair at l=0.25u read 1.65 mV rms.** 2 nm of length mismatch is 0.8 % there.
+    Fix: l=0.5u.
+59. **Kickback dummies carry their own mismatch.** 15 um2 dummies from the inputs to clkb read
+    1.12 mV rms alone and loaded the preamp in reset (0.649 code after the 8-code step,
+    runs/attempts/latch-clkb-dummy). Fix: no dummies; the tail is cut once the latch has
+    decided (NOR(clk, sset, rset) on its gate), so the 45 um2 pair never reaches deep triode and
+    the chain's trip moves as little as with the first cut's 20 um2 pair.
+60. **A w=1u l=2u tail decided in 16.0 ns at slow_hot**, over the 15 ns limit. Fix: w=1u
+    l=0.5u (8.5 ns).
+61. **Open: one seed of the latch-alone bench stops on 'timestep too small'.** With the
+    gated-tail latch, seed 26 of 36 stops at node inp 2.97 ns into each search step, in reset
+    before any strobe (at gmin 1e-11 seeds 18 and 33 stop instead). A 0.5/0.13 um PMOS
+    holding the tail at vdd in reset runs those seeds with the same offsets, but moves the
+    chain's trip 0.10 mV further than the first cut's kickback; not adopted. Cause not found.
+    Every sign-off offset and calibration run of the chain with this latch completed
+    (signoff/pending r8_latch_alone).
+
+## Model's linearity and the match (records outside CI)
+
+62. **A P1dB law in current and temperature missed its slow_cold check by 1.1 dB.** At the fit
+    points supply and temperature move together (typical 1.2 V 27 C, fast_cold 1.32 V -40 C),
+    so the temperature term carried the supply's effect. Fix: a supply term, fitted with off-
+    corner runs at typical with 1.08 and 1.32 V; slow_cold then lies within 0.03 dB, but
+    fast_hot moves to 0.84 dB, since process and temperature are still tied in the fit
+    (runs/model-linearity.md). Not mended further.
+63. **The input coil alone pushed slow_cold's code past the gain range.** Lg at 15 or 16 nH
+    meets the stretch S11 at the hot crossing but mismatches the cold, worst-case-capacitor
+    corners (0.11-0.45 dB of S21): slow_cold's sweep code 23 and 26 against the range 3-22.
+    Fix in the attempt: Ld 8.2 nH gives the gain back (runs/attempts/match-lg15-ld; not
+    adopted yet, signoff/pending crossings_s11_stretch).
+64. **No sizer gene moves |Delta| at 0.1 GHz.** The peak of |Delta| sits at the sweep's ends,
+    set by Cdc, the feed resistor, the pads and the ESD diodes, outside the genes; a
+    Delta-weighted run kept 0.934. An output series resistor meets the sizer's typical-only
+    target but reads 0.907 at best-case passives. Fix: an input shunt of 2 kohm meets it at
+    all nine points at 0.13-0.17 dB of NF; not adopted (signoff/pending sizer_delta_target).
