@@ -62,7 +62,7 @@ BLOCKS = {
                 "replica diode that biases the core",
     "peak_det": "PMOS source-follower peak detector on rfout beside a ratioed replica follower",
     "preamp":   "resistor-loaded differential preamplifier with large input devices",
-    "sa_latch": "StrongARM latch, its tail cut once decided, with a set-reset stage holding q",
+    "sa_latch": "StrongARM latch with a set-reset stage holding q",
 }
 
 

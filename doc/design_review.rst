@@ -84,12 +84,12 @@ The table holds every finding in the order in which it was raised.
    * - R8
      - The latch's offset and the preamp's loads were left out of the offset budget.
      - Serious
-     - Latch and preamp sized against the budget; the latch's tail is cut once it has
-       decided, so a 45 um2 input pair reads 1.12 mV rms alone (24 seeds) against 1.2 mV.
+     - Latch and preamp sized against the budget. A latch whose tail is cut once decided reads
+       1.12 mV rms alone (45 um2 pair, 24 seeds) but stops the simulator in 2 of 10 cal
+       samples at slow_cold; not adopted.
      - Sign-off rows offset_sigma (30 samples at typical) and offset_sigma_corners (10 at each
-       corner); runs/det_latch.md; runs/attempts/latch-gated-tail (three recorded attempts).
-     - Chain met; latch alone met over 24 seeds, one further seed unread (signoff/pending
-       r8_latch_alone)
+       corner); runs/det_latch.md; runs/attempts/latch-* (three recorded attempts).
+     - Chain met; latch alone in signoff/pending (r8_latch_alone)
    * - R9
      - The SAR keeps the floor code, the sweep the nearest.
      - Minor

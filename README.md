@@ -29,7 +29,7 @@ The blocks are listed below with the form in which the sign-off simulates them.
 | bias_dac | ip/bias_dac.sp, layout/bias_dac.py | PTAT iref mirrored into iref x (10 + code), steered into the replica diode that biases M1; vbn and vbp for the comparator chain | extracted layout |
 | peak_det | ip/peak_det.sp | PMOS follower detector AC-coupled from rfout, ratioed replica | schematic |
 | preamp | ip/preamp.sp | NMOS pair, gain about 10, pole below 2 ns | schematic |
-| sa_latch | ip/sa_latch.sp | StrongARM deciding on clk's falling edge, its tail cut once decided, set-reset stage holding q | schematic |
+| sa_latch | ip/sa_latch.sp | StrongARM deciding on clk's falling edge, set-reset stage holding q | schematic |
 | sar_fsm | rtl/sar_fsm.sv | two-flop reset release, one bit a clock, done, strobe_en, force mode | Icarus through d_cosim |
 | coils | ip/coil.sp | Lg, Ls, Ld: L in series with R for Q 10 at 2.14 GHz, outside the drawn core | lumped model |
 

@@ -239,7 +239,7 @@ each block. Runs named here are recorded under runs/.
     11.5 dB limit (runs/model-tone.md). Not a circuit change: the tone at rfin must be held
     within about +-1 dB of -25 dBm, which the README and datasheet state.
 
-## Latch (third cut: tail cut once decided)
+## Latch (attempts at review R8's budget)
 
 56. **The latch's regenerative pairs reached its input at 0.68 of their offset.** A 5 mV source
     in the NMOS regenerative pair's gate moved the first cut's offset by 3.4 mV; the input
@@ -258,13 +258,13 @@ each block. Runs named here are recorded under runs/.
     the chain's trip moves as little as with the first cut's 20 um2 pair.
 60. **A w=1u l=2u tail decided in 16.0 ns at slow_hot**, over the 15 ns limit. Fix: w=1u
     l=0.5u (8.5 ns).
-61. **Open: one seed of the latch-alone bench stops on 'timestep too small'.** With the
-    gated-tail latch, seed 26 of 36 stops at node inp 2.97 ns into each search step, in reset
-    before any strobe (at gmin 1e-11 seeds 18 and 33 stop instead). A 0.5/0.13 um PMOS
-    holding the tail at vdd in reset runs those seeds with the same offsets, but moves the
-    chain's trip 0.10 mV further than the first cut's kickback; not adopted. Cause not found.
-    Every sign-off offset and calibration run of the chain with this latch completed
-    (signoff/pending r8_latch_alone).
+61. **The gated-tail latch stops the simulator in reset on some mismatch draws.** Seed 26 of 36
+    of the latch-alone bench stops on 'timestep too small' at node inp 2.97 ns into each search
+    step, in reset before any strobe (at gmin 1e-11 seeds 18 and 33 instead); in the whole
+    circuit, 2 of the 10 cal samples at slow_cold stop the same way. A 0.5/0.13 um PMOS holding
+    the tail at vdd in reset runs those latch seeds with the same offsets, but moves the chain's
+    trip 0.10 mV further than the first cut's kickback. Cause not found. Not adopted: the latch
+    stays the first cut (signoff/pending r8_latch_alone; runs/attempts/latch-gated-tail).
 
 ## Model's linearity and the match (records outside CI)
 

@@ -1,6 +1,10 @@
 # Attempt: a latch whose tail is cut once it has decided (meets R8's latch budget)
 
-Adopted on 2026-12-24 as ip/sa_latch.sp (the device lines here, comments merged with the first cut's).
+Tried for adoption on 2026-12-24 and not adopted: with this latch in the whole circuit, the cal bench's
+mismatch samples at slow_cold stopped on 'timestep too small' in 2 of 10 (samples 5 and 8; `signoff sim
+signoff/alfselfcal.toml cal --corner typical,slow_cold --samples 10 -j 3`, 23:01-23:33 UTC); the 10 at
+typical and the other 8 ran, code error 0-1 and 2-5 LSB. A sign-off run that can't read a sample fails, so
+ip/sa_latch.sp stays the first cut.
 
 The netlist tried is kept here as sa_latch.sp.txt (a record, not a cell; adopting it means
 copying it to ip/sa_latch.sp). It aims at design review R8's latch budget, sigma <= 1.2 mV
