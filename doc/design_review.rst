@@ -117,9 +117,10 @@ The table holds every finding in the order in which it was raised.
    * - R12
      - Four calibrating benches at five corners and mismatch take about 170 CPU-minutes.
      - Serious
-     - One calibration transient at most 3 minutes; only the nodes needed are saved.
-     - CI's time in runs/r12-ci-time.md.
-     - Open: 60 minutes with the model and five faults (signoff/pending r12_ci_time)
+     - One calibration transient at most 3 minutes; only the nodes needed are saved; the model
+       bench's runs side by side; the iip3 bench's 3 ps step only in its two-tone transient.
+     - CI's time and three recorded attempts in runs/r12-ci-time.md.
+     - Open: 44 minutes with the model and five faults (signoff/pending r12_ci_time)
    * - S1
      - The calibration error budget exceeds 6 LSB once offset is counted at the slow corners.
      - Serious

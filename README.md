@@ -41,14 +41,14 @@ The drawn cells are shown below (PNG from doc/layout_lna_core.py and doc/layout_
 ## 2. Results
 
 Every figure below comes from the whole `signoff run` of each configuration in `.ci/run` on a
-clean clone with an empty HOME (2026-12-24, commit 8a04db7), unless the row says otherwise.
+clean clone with an empty HOME (2026-12-24, commit 26f14f0), unless the row says otherwise.
 lna_core and bias_dac were simulated on their extracted layouts (equal fingers merged), and
 peak_det, preamp and sa_latch on schematic transistors with estimated wire loads. All five
 corners were run (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each
 bench at the code that the circuit chose in its own calibration transient. The model's row
 compares the model, fitted from block runs at each corner, with the whole circuit on
 transistors in the same run. Note that signoff labels every figure of a bench that holds any
-schematic cell "on the schematic". That run (60 minutes on 8 cores, 29 of them the five planted
+schematic cell "on the schematic". That run (44 minutes on 8 cores, 17 of them the five planted
 faults) ended SIGNOFF PASS for alfselfcal, lna_core and bias_dac. The project's own budgets and
 review runs that stay open are listed in signoff/pending.
 
@@ -58,7 +58,7 @@ review runs that stay open are listed in signoff/pending.
 | S21 highest in band, calibrated | <= 14.5 dB | 13.11 dB | 13.11 dB (typical) | met |
 | S11 worst in band | <= -8 dB | -13.47 dB | -10.05 dB (fast_hot) | met |
 | NF at 2.14 GHz (.noise, source at 290 K) | <= 4.5 dB | 2.61 dB | 3.34 dB (fast_hot) | met |
-| IIP3, two tones of -40 dBm at 2.13/2.15 GHz at the calibrated code, strobe stopped | >= -12 dBm | -3.70 dBm | -5.59 dBm (fast_cold) | met |
+| IIP3, two tones of -40 dBm at 2.13/2.15 GHz at the calibrated code, strobe stopped | >= -12 dBm | -3.60 dBm | -5.58 dBm (fast_cold) | met |
 | Rollett K, 0.1-10 GHz, codes 0, 31, calibrated | > 1 | 3.08 | 2.63 (fast_hot) | met |
 | abs(Delta), same | < 1 | 0.933 | 0.937 (fast_cold) | met |
 | calibration time after release | <= 500 ns | 303.1 ns | 303.3 ns (slow_cold) | met |
@@ -100,11 +100,15 @@ the recorded fits. Over 5000 mismatch draws a corner the calibration lands withi
 but 12 draws at slow_hot and one each at slow_cold and fast_hot. The calibration tone at rfin
 must be held within about +-1 dB of -25 dBm, because its level sets the calibrated gain one for
 one (+1.5 dB gives 10.96 dB at slow_hot). IIP3 follows temperature more than code, and its worst
-is -7.2 dBm (fast_cold, code 31).
+is -7.2 dBm (fast_cold, code 31). Input-referred 1 dB compression, simulated with one tone at
+forced codes, lies at -4.1 to -7.3 dBm at the calibrated codes (law in current, temperature and
+supply; its largest gap at runs it never used is 0.84 dB, fast_hot). The specification sets no
+limit on it.
 
 Budgets and review runs still open (detector settling, conversion, trip over corners, ripple
-phase) are listed with their figures in signoff/pending and in the design review table
-(doc/design_review.rst).
+phase, the latch alone, CI time, the S11 stretch at one crossing, the sizer's own Delta target)
+are listed with their figures and recorded attempts in signoff/pending and in the design review
+table (doc/design_review.rst).
 
 ## 3. Set-up on a fresh machine
 
@@ -140,7 +144,7 @@ The Makefile's targets are the user's verbs, listed in the following table.
 | `make crossings` | the cal and offset benches at the four crossings of benches/crossings.toml |
 | `make mismatch-slow` | the cal bench's 10 fixed-seed samples at slow_cold (the row cal_code_mismatch_slow alone) |
 | `make iip3-sweep` | the two-tone level sweep and the one-tone floor (runs/iip3-sweep.md) |
-| `make model CORNER=...` | the model fitted from block runs at one corner, against the whole circuit's calibration in the same run; records the fit in runs/model/ and prints the distance (about 5 minutes on one core) |
+| `make model CORNER=...` | the model fitted from block runs at one corner, against the whole circuit's calibration in the same run; records the fit in runs/model/ and prints the distance (about 4 minutes; up to four single-threaded ngspice runs at once) |
 | `make datasheet` | doc/datasheet.md and its plots from the latest sign-off run (build/signoff/) and runs/ |
 | `make test` | what CI runs |
 

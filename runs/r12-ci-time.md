@@ -67,3 +67,20 @@ mismatch samples, sparam, noise, model), each a 620 ns transient of the whole ci
 held 210 ns in reset by review R2 and stepped at 10 ps for the detector's peaks; the 30-minute
 budget would need each of them near half its time. The final CI run of this session is recorded
 below.
+
+## After the attempts: the clean-clone CI run of commit 26f14f0
+
+`.ci/run` on a clean clone with an empty HOME, 2026-12-24 23:34 to 2026-12-25 00:19 UTC, 8 cores:
+2666 s (44 min), exit 0, SIGNOFF PASS for alfselfcal, bias_dac and lna_core. pytest 136 passed.
+The alfselfcal spec group took 1566 s (1776 s before) and its five faults 1027 s (1733 s
+before): the model fault ran its five corners in 200-215 s each, against 345 s. The model's
+linearity record (`python -m alfselfcal.model_records linearity --workers 4`, under nice 19)
+ran beside it, so these times are somewhat longer than the same run alone; how much was not
+measured. The iip3 bench's figures moved by the new two-tone start (typical -3.70 to -3.60 dBm,
+fast_cold -5.59 to -5.58 dBm, slow_hot -0.76 to -0.97 dBm); every other figure of the spec
+group is the same as in the run of 8a04db7.
+
+44 minutes still misses the 30-minute budget. What is left is the 35 calibrating runs of the
+whole circuit (about 120 s each alone, CPU-bound on 8 cores) and the model fault's five corners
+one after another behind them (signoff runs each fault with one job); neither can shrink much
+without giving up the review's settled release (R2), the detector's 10 ps step or a sign-off row.
