@@ -49,8 +49,9 @@ bench at the code that the circuit chose in its own calibration transient. The m
 compares the model, fitted from block runs at each corner, with the whole circuit on
 transistors in the same run. Note that signoff labels every figure of a bench that holds any
 schematic cell "on the schematic". That run (44 minutes on 8 cores, 17 of them the five planted
-faults) ended SIGNOFF PASS for alfselfcal, lna_core and bias_dac. The project's own budgets and
-review runs that stay open are listed in signoff/pending.
+faults) ended SIGNOFF PASS for alfselfcal, lna_core and bias_dac; a second clean-clone run of
+9601540, which changed only documents and records, gave the same figures in 49 minutes. The
+project's own budgets and review runs that stay open are listed in signoff/pending.
 
 | row | limit | typical | worst over corners (where) | status |
 |---|---|---|---|---|

@@ -251,6 +251,6 @@ The items below are not met or not built yet, as the project's pending list stat
 | Budgets and review runs not met yet (schematic unless said) | r8_latch_alone | the latch alone reads 1.85 mV rms (seeds 1-12; 2.06 mV over 1-24) against 1.2 mV, with a 20 um2 input pair against 30 um2 (kickback: doc/failures.md); the whole chain meets offset_sigma at 0.51 mV (runs/det_latch.md). Three recorded attempts: latch-short-pair 1.29 mV and latch-clkb-dummy 1.38 mV missed; latch-gated-tail (tail cut once decided, 45 um2 pair) reads 1.123 mV over 24 seeds with every offset and cal row at the five corners, but stops on 'timestep too small' in reset in 1 of 36 latch seeds and in 2 of 10 cal samples at slow_cold, so it was not adopted (doc/failures.md 61) |
 | Budgets and review runs not met yet (schematic unless said) | crossings_s11_stretch | the stretch row s11_band_stretch misses at the crossing slow_hot_fastpass (-9.60 dB against -10 dB; runs/crossings.md); every binding row holds at the four crossings. Three recorded attempts on the off-core coils: Lg 16 nH (match-lg16) and Lg 15 nH (match-lg15) meet it but move slow_cold's sweep code to 26 and 23, past the gain range 3-22; Lg 15.0 nH with Ld 8.2 nH (match-lg15-ld) meets it, -11.07 dB worst, with every binding S-parameter row at the nine points, NF +0.04 dB and slow_cold's code 22; not adopted yet: the cal bench at fast_hot and slow_cold_highv was not run, and the change moves every record of the core (size, crossings, extraction record, the model's fits and its linearity runs) |
 | Budgets and review runs not met yet (schematic unless said) | model_mismatch_tail | the model's 5000 mismatch draws a corner put 12 at slow_hot (0.24 %) and 1 each at slow_cold and fast_hot beyond 6 LSB (runs/model-mismatch.md, first-cut latch); with the gated-tail latch's chain offsets 12, 2 and 1 (runs/attempts/latch-gated-tail): the latch's offset is not the cause, the low trip at the slow corners is (d6_trip_corners, three recorded attempts at the detector); every 10-sample sign-off row holds |
-| Budgets and review runs not met yet (schematic unless said) | r12_ci_time | the clean-clone CI run of commit 26f14f0 took 2666 s (44 min) against the 30-minute budget: spec 1566 s, the five planted faults 1027 s, most of it the model fault's five corners one after another (runs/r12-ci-time.md). Three recorded attempts: the model bench's runs side by side (adopted, 394 to about 210 s a corner), the iip3 bench's two tones in a second 3 ps transient (adopted, 544 to about 270 s a corner), the KLU solver (7.5 % less, singular-matrix warnings, not adopted); the rest is the 35 whole-circuit calibration transients at 10 ps behind the review's 210 ns reset |
+| Budgets and review runs not met yet (schematic unless said) | r12_ci_time | the clean-clone CI runs of commits 26f14f0 and 9601540 took 2666 s and 2927 s (44 and 49 min) against the 30-minute budget: spec 1566 and 1654 s, the five planted faults 1027 and 1198 s, most of it the model fault's five corners one after another (runs/r12-ci-time.md). Three recorded attempts: the model bench's runs side by side (adopted, 394 to about 210 s a corner), the iip3 bench's two tones in a second 3 ps transient (adopted, 544 to about 270 s a corner), the KLU solver (7.5 % less, singular-matrix warnings, not adopted); the rest is the 35 whole-circuit calibration transients at 10 ps behind the review's 210 ns reset |
 | Budgets and review runs not met yet (schematic unless said) | sizer_delta_target | the sizer's own target \|Delta\| < 0.9 is missed: 0.921 at code 0 at both 0.1 and 10 GHz in the sizer's deck as it stands (runs/size.md's 0.923 predates a detector change); the binding row, below 1, is met (0.929-0.937). Three recorded attempts: a Delta-weighted sizer run kept 0.934, no gene moving the 0.1 GHz end by more than 0.0014 (sizer-weight); 30 ohm in series with the tap and Rt 1300 ohm reads 0.883 in the deck but up to 0.907 at best-case passives (sizer-outseries); 2 kohm from rfin to vss reads 0.886-0.888 at all nine points but costs 0.13-0.17 dB of NF (sizer-inshunt); not adopted: the NF is worth more than the margin on a met row |
 | Budgets and review runs not met yet (schematic unless said) | tool_sim_corner_rows | tool: `signoff sim --corner A,B` prints rows limited by corners = [...] as judged at the other corners it runs (nf_typical_stretch 'missed' at fast_hot, power and function_typical at slow_cold, seen by the match helper's runs); the whole `signoff run` judges them at their own corners only, so the sign-off is right and no own check stands in |

@@ -84,3 +84,9 @@ group is the same as in the run of 8a04db7.
 whole circuit (about 120 s each alone, CPU-bound on 8 cores) and the model fault's five corners
 one after another behind them (signoff runs each fault with one job); neither can shrink much
 without giving up the review's settled release (R2), the detector's 10 ps step or a sign-off row.
+
+A second clean-clone `.ci/run` of commit 9601540 (docs and records only after 26f14f0), 2026-12-25
+00:21 to 01:10 UTC, with nothing else running, took 2927 s (49 min), exit 0, SIGNOFF PASS for
+all three configurations: spec 1654 s, faults 1198 s. Every figure of spec/values.csv equals the
+run of 26f14f0. That the unloaded run took longer than the loaded one was not looked into; the two
+runs give the spread of this figure on this machine, 44 to 49 minutes.
