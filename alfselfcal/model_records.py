@@ -18,7 +18,8 @@ The laws added to the model's own:
     tone         D(f, I) = G(f, I) - G(f0, I), the core's S21 off band centre
     linearity    IIP3 = p0 + p1 ln(I / 1 mA) [+ p2 (T - 27 C) / 100 K], dBm, fitted to
                  two-tone runs, and P1dB = p0 + p1 ln(I / 1 mA) + p2 (T - 27 C) / 100 K,
-                 dBm, fitted to one-tone level searches
+                 dBm, fitted to one-tone level searches; each also with
+                 + p3 (VDD - 1.2 V) / 0.1 V, fitted with runs off the sign-off corners
 
 C_dac is the covariance of the six group errors e over seeded mismatch runs of the DAC,
 v_os the chain's offset (sigma from the offset bench at the corner), dG a gain shift common
@@ -357,15 +358,20 @@ def tone_check(folder, corner="typical"):
 IIP3_PIN_DBM = -40.0
 
 
-def iip3_run(corner, code, folder, tmax="3p", vdd=None):
-    """IIP3 (dBm, the worse side) of a two-tone run at a forced code (benches/runs/iip3_level.sp);
-    vdd replaces the corner's supply."""
+def forced_run(corner, code, pin_dbm, two, folder, tmax, vdd):
+    """rfout's tones at a forced code (benches/runs/iip3_level.sp): (time, v(rfout)) of the
+    two-tone run (two = 1) or of 2.13 GHz alone (two = 0); vdd replaces the corner's supply."""
     deck = blockrun.compose(iip3sweep.BENCH, corner, vdd=vdd, params=[
-        f"a_two={iip3sweep.open_circuit(IIP3_PIN_DBM):.6g}", "two=1", f"force_a={code}", f"force_b={code}"])
+        f"a_two={iip3sweep.open_circuit(pin_dbm):.6g}", f"two={two}", f"force_a={code}", f"force_b={code}"])
     simulate(deck.replace("tran 10p 300n 0 10p", f"tran 10p 300n 0 {tmax}"), folder, "iip3_tran.txt", minutes=60)
     block = measure.read_wrdata(Path(folder) / "iip3_tran.txt")[0]
+    return column(block, "time"), column(block, "v(rfout)")
+
+
+def iip3_run(corner, code, folder, tmax="3p", vdd=None):
+    """IIP3 (dBm, the worse side) of a two-tone run at a forced code."""
     f1, f2 = iip3sweep.F1, iip3sweep.F2
-    a1, a2, a_low, a_high = measure.tone_amplitudes(column(block, "time"), column(block, "v(rfout)"),
+    a1, a2, a_low, a_high = measure.tone_amplitudes(*forced_run(corner, code, IIP3_PIN_DBM, 1, folder, tmax, vdd),
                                                    *iip3sweep.WINDOW, [f1, f2, 2 * f1 - f2, 2 * f2 - f1],
                                                    points=16384)
     low = IIP3_PIN_DBM + (measure.dbm(a1) - measure.dbm(a_low)) / 2
@@ -374,17 +380,10 @@ def iip3_run(corner, code, folder, tmax="3p", vdd=None):
 
 
 def tone_run(corner, code, pin_dbm, folder, tmax="3p", vdd=None):
-    """Output power (dBm) of the fundamental of one 2.13 GHz tone at a forced code.
-
-    benches/runs/iip3_level.sp with two = 0, composed and read as the two-tone runs are
-    (same window and Fourier routine); vdd replaces the corner's supply.
-    """
-    deck = blockrun.compose(iip3sweep.BENCH, corner, vdd=vdd, params=[
-        f"a_two={iip3sweep.open_circuit(pin_dbm):.6g}", "two=0", f"force_a={code}", f"force_b={code}"])
-    simulate(deck.replace("tran 10p 300n 0 10p", f"tran 10p 300n 0 {tmax}"), folder, "iip3_tran.txt", minutes=60)
-    block = measure.read_wrdata(Path(folder) / "iip3_tran.txt")[0]
-    (a1,) = measure.tone_amplitudes(column(block, "time"), column(block, "v(rfout)"), *iip3sweep.WINDOW,
-                                    [iip3sweep.F1], points=16384)
+    """Output power (dBm) of the fundamental of one 2.13 GHz tone at a forced code, composed
+    and read as the two-tone runs are (same window and Fourier routine)."""
+    (a1,) = measure.tone_amplitudes(*forced_run(corner, code, pin_dbm, 0, folder, tmax, vdd),
+                                    *iip3sweep.WINDOW, [iip3sweep.F1], points=16384)
     return measure.dbm(a1)
 
 

@@ -102,8 +102,9 @@ but 12 draws at slow_hot and one each at slow_cold and fast_hot. The calibration
 must be held within about +-1 dB of -25 dBm, because its level sets the calibrated gain one for
 one (+1.5 dB gives 10.96 dB at slow_hot). IIP3 follows temperature more than code, and its worst
 is -7.2 dBm (fast_cold, code 31). Input-referred 1 dB compression, simulated with one tone at
-forced codes, lies at -4.1 to -7.3 dBm at the calibrated codes (law in current, temperature and
-supply; its largest gap at runs it never used is 0.84 dB, fast_hot). The specification sets no
+forced codes, lies at -4.1 to -7.3 dBm at the calibrated codes (the model's law in current,
+temperature and supply, fitted to schematic runs; its largest gap at runs it never used is
+0.84 dB, fast_hot; runs/model-linearity.md). The specification sets no
 limit on it.
 
 Budgets and review runs still open (detector settling, conversion, trip over corners, ripple
