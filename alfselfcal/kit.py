@@ -8,11 +8,18 @@ a run that can't be read is never a pass or a zero.
 import os
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "alfselfcal.toml"
+
+
+def sign_off_options():
+    """The sign-off's integration setting ([spice] options), which every block run shares."""
+    return tomllib.loads(CONFIG.read_text())["spice"]["options"]
 
 # The five corners of the specification's sign-off table (process, vdd, temp, passives).
 CORNERS = {
@@ -40,7 +47,7 @@ def header(corner="typical", mismatch=False, seed=1):
             "CAP": f"cap_{passive}{end}", "HBT": f"hbt_{passive}{end}", "DIO": f"dio_{dio}"}
     lines = [f".lib {MODELS}/corner{name}.lib {section}" for name, section in libs.items()]
     lines += [f".include {MODELS}/sg13g2_bondpad.lib",
-              f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}"]
+              f".option seed={seed} {sign_off_options()}", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 

@@ -48,8 +48,10 @@ Xbq qbuf q vdd 0 sg13g2_buf_1
 
 * gmin 1e-11: with the default, one of 30 mismatch samples stopped on 'timestep too small' at
 * nbias in every search step (sample 16 in one run, sample 10 in another with bias-line caps
-* added); with 1e-11 all 30 ran (sigma 0.510 mV, nominal trip unchanged)
-.options method=gear reltol=1e-4 gmin=1e-11
+* added); with 1e-11 all 30 ran (sigma 0.510 mV, nominal trip unchanged). chgtol back at
+* ngspice's default: the sign-off's 1e-10 suits only the calibration's fixed 10 ps largest step,
+* and this search's steps are set by the charge-based control.
+.options method=gear reltol=1e-4 chgtol=1e-14 gmin=1e-11
 .save v(q) v(vdd)
 
 .control

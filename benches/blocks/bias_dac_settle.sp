@@ -18,7 +18,7 @@ Xdut iref b4 b3 b2 b1 b0 vb vbn vbp vdd 0 bias_dac
 XRf vb g 0 rppd w=1u l=5u
 XCg g 0 cap_cmim w=36.5u l=36.5u
 XCgp g 0 cparasitic c=200f
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-14
 .save v(vb) v(g) v(xdut.vgp)
 .control
 tran 20p 1200n

@@ -33,7 +33,6 @@ Vclk clk 0 {vdd}
 Xdet in vdb vthr det ref nbias pbias vdd 0 peak_det
 Xpre ref det outp outn nbias pbias vdd 0 preamp
 Xlat outp outn clk q qb vdd 0 sa_latch
-.options method=gear reltol=1e-4
 .csparam t0={t0} nstep={nstep}
 .save v(det) v(ref) v(outp) v(outn) v(xdet.g) v(in)
 .control

@@ -34,7 +34,6 @@ Xdet in vdb vthr det ref nbias pbias vdd 0 peak_det
 Xpre ref det outp outn nbias pbias vdd 0 preamp
 Xlat outp outn clk q qb vdd 0 sa_latch
 Xbq qbuf q vdd 0 sg13g2_buf_1
-.options method=gear reltol=1e-4
 .csparam asrc={a_src} phc={ph}
 .save v(in) v(det) v(ref) v(q) v(vdd)
 .control

@@ -21,7 +21,7 @@ Rclk clk_s clk_b 50
 Xbclk clk clk_b vdd 0 sg13g2_buf_2
 Xlat inp inn clk q qb vdd 0 sa_latch
 Xbq qbuf q vdd 0 sg13g2_buf_1
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-14
 .save v(q) v(vdd) v(inp) v(inn)
 .control
 set lo = -20000

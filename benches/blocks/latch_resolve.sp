@@ -29,7 +29,7 @@ Xpre inp inn outp outn nbias pbias vdd 0 preamp
 Xlat outp outn clk q qb vdd 0 sa_latch
 Xbq qbuf q vdd 0 sg13g2_buf_1
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-14
 .save v(q) v(clk) v(vdd)
 .control
 tran 20p 360n

@@ -29,7 +29,7 @@ Xdac iref b4 b3 b2 b1 b0 vb vbn vbp vdd 0 bias_dac
 Bcode codev 0 V = 16*(v(b4)>v(half)) + 8*(v(b3)>v(half)) + 4*(v(b2)>v(half)) + 2*(v(b1)>v(half)) + (v(b0)>v(half))
 Bcmp cmps 0 V = v(vdd)*(0.5 + 0.5*tanh(20*(v(codev) - thr - 0.5)))
 Xbcmp cmp cmps vdd 0 sg13g2_buf_1
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 chgtol=1e-14
 .save v(clk) v(rst_n) v(cmp) v(done) v(strobe_en) v(b4) v(b3) v(b2) v(b1) v(b0) v(codev) v(half) v(vb)
 .control
 tran 50p 800n
