@@ -17,12 +17,13 @@
 .param a_rf=0.03557 t_two=1 a_two=0.02 two=1
 .param code_mode=0 code_set=16
 * Detector levels: vdb biases the PMOS followers' gates. The threshold vthr - vdb is one
-* value at every corner, derived once at typical (review R9; benches/blocks/det_thr.sp,
-* runs/blocks/det_thr_typical_ph0.txt): det = ref, decided by the latch, at an 80.03 mV tone at
-* rfout, which is
-* S21 = 13 dB plus half a gain step (13.065 dB) at -25 dBm into 50 ohm. It is negative
-* because a PMOS follower's det falls as the amplitude rises (ip/peak_det.sp).
-.param vdb=0.25 vthr_off=-0.032675
+* value at every corner. det_thr (review R9) puts the trip at S21 = 13.065 dB (13 dB and half a
+* gain step at -25 dBm into 50 ohm) with -32.631 mV at typical. The slow corners trip lower
+* (d6_trip_corners), so the value is centred over the five corners' calibrations instead:
+* 1.244 mV lower, where the largest code offset plus three sigma of the chain's offset is least
+* (runs/threshold-centring.md). It is negative because a PMOS follower's det falls as the
+* amplitude rises (ip/peak_det.sp).
+.param vdb=0.25 vthr_off=-0.033875
 .param vthr={vdb+vthr_off}
 
 Vsup vsup 0 {vdd}

@@ -16,7 +16,7 @@
 * ip/sa_latch.sp and the kit's standard cells (python -m alfselfcal.blockrun does it).
 * Threshold dthr and the level a_src (80 mV at in) as in det_thr; the latch is held in reset
 * (clk high) as the preamp's load.
-.param vdb=0.25 dthr=-0.032675 a_src=0.08152 t0=100n nstep=8
+.param vdb=0.25 dthr=-0.033875 a_src=0.08152 t0=100n nstep=8
 Vsup vdd 0 {vdd}
 Bin vdd nbias I = 10u*(temper+273.15)/300.15
 XDn nbias nbias 0 0 sg13_lv_nmos w=4u l=2u ng=1

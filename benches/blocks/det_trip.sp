@@ -3,14 +3,14 @@
 * 0.2 dB of typical's. Plain deck: prepend the kit's corner header and .include
 * ip/peak_det.sp, ip/preamp.sp, ip/sa_latch.sp and the kit's standard cells
 * (python -m alfselfcal.blockrun does it).
-* Threshold vthr - vdb = dthr, derived once at typical by det_thr (R9), one value at every
-* temperature; vbn/vbp PTAT (10 uA x T/300.15 K) as at the top.
+* Threshold vthr - vdb = dthr, the fixture's value (det_thr's, centred over the corners), one
+* value at every temperature; vbn/vbp PTAT (10 uA x T/300.15 K) as at the top.
 * The tone comes from 2*a through 50 ohm into in, with 50 ohm to vss (the port's load).
 * Bisection on the tone's level over -3..+3 dB around a_src (81.52 mV: 80.0 mV at in), 14
 * steps; each step a 100 ns transient, q read after the strobes at 25 and 75 ns; q = 1
 * (above threshold) -> the trip is below the step's level. Prints trip_ain_mv (amplitude at
 * in at the trip, from a 40 ns run with the latch held) and trip_db = 20*log10(trip_ain_mv/80.02).
-.param vdb=0.25 dthr=-0.032675 a_src=0.08152
+.param vdb=0.25 dthr=-0.033875 a_src=0.08152
 Vsup vdd 0 {vdd}
 Bin vdd nbias I = 10u*(temper+273.15)/300.15
 XDn nbias nbias 0 0 sg13_lv_nmos w=4u l=2u ng=1

@@ -9,7 +9,7 @@
 .include ../../ip/coil.sp
 .include ../../ip/lna_core.sp
 .include ../../ip/decap.sp
-.param vdb=0.25 vthr_off=-0.032675 iscale=1 slo=0.3 shi=1.8 npoint=9
+.param vdb=0.25 vthr_off=-0.033875 iscale=1 slo=0.3 shi=1.8 npoint=9
 .csparam slo={slo}
 .csparam shi={shi}
 .csparam npoint={npoint}
