@@ -9,7 +9,8 @@ DRAWN    := lna_core bias_dac
 GDS      := $(DRAWN:%=build/gds/%.gds)
 MERGED   := $(DRAWN:%=build/extracted/%.merged.spice)
 
-.PHONY: all venv rtl size bench calibrate model model-mismatch model-tone model-linearity datasheet layout extracted crossings mismatch-slow iip3-sweep \
+.PHONY: all venv rtl size bench calibrate model model-offsets model-mismatch model-tone model-linearity datasheet layout extracted crossings \
+        mismatch-slow mismatch-slow-hot iip3-sweep \
         test pytest signoff
 all: venv rtl layout extracted
 
@@ -53,17 +54,42 @@ model: venv rtl layout extracted
 # ---- the model's long records (runs/model-*.md) from the recorded fits in runs/model/, outside CI
 RECORDS := build/model-records
 
-# About 40 minutes on 2 cores: the offset bench at the five corners and the cal bench's mismatch
-# samples at typical and slow_cold (10 each), then 15 seeded DAC runs a corner and the draws
-model-mismatch: venv rtl layout extracted
+# the cal bench's 10 fixed-seed mismatch samples at a corner: $(call cal-samples,CORNER,FOLDER[,-j N])
+cal-samples = signoff sim signoff/alfselfcal.toml cal --corner $(1) --samples 10 $(3) --out $(2)
+
+# The model's offset term: the offset bench's 30 fixed-seed samples at each of the five corners, with
+# the bench's own integration setting (155 runs with the five no-mismatch ones: 12.6 minutes with
+# -j 3 on 2026-12-25, other runs sharing the machine; about 19 minutes on 2 cores). OFFSETS=DIR
+# takes finished runs of this command (DIR/CORNER) in place of running them.
+OFFSET_SAMPLES := 30
+OFFSETS ?=
+OFFSET_RUNS = $(or $(OFFSETS),$(RECORDS)/offset)
+model-offsets: venv rtl layout extracted
 	for corner in typical slow_cold slow_hot fast_cold fast_hot; do \
-	  signoff sim signoff/alfselfcal.toml offset --corner $$corner --samples 10 -j 2 \
+	  signoff sim signoff/alfselfcal.toml offset --corner $$corner --samples $(OFFSET_SAMPLES) -j 2 \
 	    --out $(RECORDS)/offset/$$corner || exit 1; done
-	for corner in typical slow_cold; do \
-	  signoff sim signoff/alfselfcal.toml cal --corner $$corner --samples 10 -j 2 \
-	    --out $(RECORDS)/cal-$$corner || exit 1; done
-	$(PYTHON) -m alfselfcal.model_records mismatch --draws 5000 --workers 2 --offsets $(RECORDS)/offset \
-	  --check typical=$(RECORDS)/cal-typical --check slow_cold=$(RECORDS)/cal-slow_cold
+
+# the draws' gain-shift term and their check: the cal bench's samples at typical and slow_cold
+SHIFT_CHECKS := --check typical=$(RECORDS)/cal-typical --check slow_cold=$(RECORDS)/cal-slow_cold
+
+# About 65 minutes on 2 cores, 45 with OFFSETS: the offset runs (model-offsets, unless OFFSETS names
+# finished ones), the cal bench's mismatch samples at typical and slow_cold (10 each, about 3.3
+# minutes a run), then 15 seeded DAC runs a corner and the draws
+model-mismatch: venv rtl layout extracted $(if $(OFFSETS),,model-offsets)
+	$(call cal-samples,typical,$(RECORDS)/cal-typical,-j 2)
+	$(call cal-samples,slow_cold,$(RECORDS)/cal-slow_cold,-j 2)
+	$(PYTHON) -m alfselfcal.model_records mismatch --draws 5000 --workers 2 --offsets $(OFFSET_RUNS) \
+	  --offset-samples $(OFFSET_SAMPLES) $(SHIFT_CHECKS)
+
+# About 20 minutes on 2 cores, after model-mismatch, whose offset runs, DAC runs (--reuse) and cal
+# samples at typical and slow_cold give the draws' terms: the cal bench's 10 samples at slow_hot on
+# transistors, set against the model's draws there, which they take no part in
+# (runs/mismatch-slow-hot.md)
+mismatch-slow-hot: venv rtl layout extracted
+	$(call cal-samples,slow_hot,build/mismatch-slow-hot,-j 2)
+	$(PYTHON) -m alfselfcal.model_records mismatch --corners slow_hot --draws 5000 --workers 2 --reuse \
+	  --offsets $(OFFSET_RUNS) --offset-samples $(OFFSET_SAMPLES) $(SHIFT_CHECKS) \
+	  --check-only slow_hot=build/mismatch-slow-hot --no-plot --record runs/mismatch-slow-hot.md
 
 # About 10 minutes on 2 cores: five whole-circuit calibrations with the tone moved, the core's band sweeps
 model-tone: venv rtl layout extracted
@@ -100,7 +126,7 @@ crossings: venv rtl layout extracted
 	    --out build/crossings/$$corner || exit 1; done
 
 mismatch-slow: venv rtl layout extracted
-	signoff sim signoff/alfselfcal.toml cal --corner slow_cold --samples 10 --out build/mismatch-slow
+	$(call cal-samples,slow_cold,build/mismatch-slow)
 
 iip3-sweep: venv rtl
 	$(PYTHON) -m alfselfcal.iip3sweep --corner $(CORNER)

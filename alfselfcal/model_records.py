@@ -4,7 +4,9 @@
 """Records too long for CI, made with the model of alfselfcal.model at each corner's fit.
 
     python -m alfselfcal.model_records mismatch  [--draws 2000] [--seeds 15] [--offsets DIR]
-                                                 [--check CORNER=DIR ...]
+                                                 [--offset-samples 30] [--corners C,C]
+                                                 [--check CORNER=DIR ...] [--check-only CORNER=DIR ...]
+                                                 [--no-plot]
     python -m alfselfcal.model_records tone-decks
     python -m alfselfcal.model_records tone       [--check DIR]
     python -m alfselfcal.model_records linearity
@@ -24,7 +26,9 @@ The laws added to the model's own:
 C_dac is the covariance of the six group errors e over seeded mismatch runs of the DAC,
 v_os the chain's offset (sigma from the offset bench at the corner), dG a gain shift common
 to every code (the core's own mismatch), dP and f the calibration tone's power error and
-frequency. The calibrated S21 is G(I(c*)) + dG at band centre.
+frequency. The calibrated S21 is G(I(c*)) + dG at band centre. The mismatch record's --check
+samples (the cal bench's, on transistors) give dG and are set against the draws at their
+corner; --check-only samples are set against the draws and take no part in any term.
 """
 
 import argparse
@@ -193,11 +197,15 @@ def dac_mismatch(corners, seeds, folder, workers=1):
 
 # ---- figures that sign-off runs printed
 
-def offset_sigma(folder, corner):
-    """Sigma (mV) of offset_mv over the mismatch samples of `signoff sim ... offset` at a corner."""
+def offset_sigma(folder, corner, expected=None):
+    """(sigma of offset_mv in mV, samples) over the mismatch samples of `signoff sim ... offset` at a
+    corner; with expected, a run of any other count of samples fails."""
     values = sample_figures(Path(folder) / "spec" / "offset", corner, "run.log", "offset_mv")
     if len(values) < 5:
         raise MeasureError(f"{folder}: {len(values)} offset samples at {corner}, too few for a sigma")
+    if expected is not None and sorted(values) != list(range(1, expected + 1)):
+        raise MeasureError(f"{folder}: offset samples {min(values)} to {max(values)} ({len(values)}) at {corner}, "
+                           f"not 1 to {expected}")
     return float(np.std(list(values.values()), ddof=1)), len(values)
 
 
@@ -232,6 +240,59 @@ def cal_samples(folder, corner):
         key = 0 if run.name == corner else int(run.name.rsplit("_", 1)[1])
         samples[key] = (int(code[-1]), int(best[-1]), s21)
     return samples
+
+
+def worst_samples(found):
+    """(largest code error over the seeded samples, the samples that reach it) of cal_samples' result.
+
+    The run without mismatch (key 0) is not a sample and is left out.
+    """
+    errors = {key: abs(code - best) for key, (code, best, _) in found.items() if key}
+    if not errors:
+        raise MeasureError("no seeded cal samples to set against the draws")
+    worst = max(errors.values())
+    return worst, sorted(key for key, error in errors.items() if error == worst)
+
+
+def error_counts(sample_errors, model_errors):
+    """[(code error, samples with it, share of the draws with it in %)] from 0 to the largest of either."""
+    samples = np.asarray(sample_errors, int)
+    draws = np.asarray(model_errors, int)
+    top = int(max(samples.max(), draws.max()))
+    counts = np.bincount(samples, minlength=top + 1)
+    shares = 100 * np.bincount(draws, minlength=top + 1) / len(draws)
+    return [(k, int(counts[k]), float(shares[k])) for k in range(top + 1)]
+
+
+def largest_shift(shift_sigma):
+    """(the largest common gain shift beyond the DAC, in dB, and its corner) of {corner: (total,
+    from_dac, beyond, samples)}; (0.0, None) when no corner has samples."""
+    if not shift_sigma:
+        return 0.0, None
+    corner = max(shift_sigma, key=lambda c: shift_sigma[c][2])
+    return shift_sigma[corner][2], corner
+
+
+def corner_folders(items, option):
+    """{corner: folder} of CORNER=DIR items, in the corners' order. A garbled item, an unknown corner or
+    a corner named twice fails."""
+    found = {}
+    for item in items:
+        corner, equals, folder = item.partition("=")
+        if not equals or not folder or corner not in CORNERS:
+            raise ValueError(f"{option} {item!r}: not CORNER=DIR with CORNER one of {', '.join(CORNERS)}")
+        if corner in found:
+            raise ValueError(f"{option} names {corner} twice")
+        found[corner] = folder
+    return {corner: found[corner] for corner in CORNERS if corner in found}
+
+
+def corner_list(text):
+    """The corners of a comma-separated list, in the corners' order; an unknown or repeated one fails."""
+    names = [name.strip() for name in text.split(",")]
+    if not names or any(name not in CORNERS for name in names) or len(set(names)) != len(names):
+        raise ValueError(f"--corners {text!r}: not a list of distinct corners among {', '.join(CORNERS)}")
+    return [corner for corner in CORNERS if corner in names]
 
 
 def implied_offset_mv(fit, s21, code):
@@ -536,24 +597,40 @@ def record_mismatch(args, command):
     build = Path(args.build)
     seeds = list(range(1, args.seeds + 1))
     groups = group_matrix()
-    checks = dict(item.split("=", 1) for item in args.check)
-    fits = load_fits()
+    corners = corner_list(args.corners)
+    # --check: transistor samples that give the common gain shift, and are set against the draws where
+    # their corner is drawn; --check-only: samples set against the draws and used in no term
+    checks = corner_folders(args.check, "--check")
+    only = corner_folders(args.check_only, "--check-only")
+    if set(checks) & set(only):
+        raise ValueError(f"{', '.join(sorted(set(checks) & set(only)))}: named by both --check and --check-only")
+    if set(only) - set(corners):
+        raise ValueError(f"--check-only at {', '.join(sorted(set(only) - set(corners)))}, a corner that is not drawn")
+    compared = {corner: (checks | only)[corner] for corner in corners if corner in checks or corner in only}
+    needed = [corner for corner in CORNERS if corner in corners or corner in checks]
+    fits = load_fits(needed)
 
-    # DAC group errors and the chain's offset at each corner
-    dac, offsets = {}, {}
-    runs = dac_mismatch(CORNERS, seeds, build / "dac", args.workers)
-    for corner in CORNERS:
+    # the finished runs first, so that a missing or garbled one fails before any simulation: the
+    # chain's offset at each corner drawn, the transistor samples
+    offsets = {corner: offset_sigma(Path(args.offsets) / corner, corner, args.offset_samples) for corner in corners}
+    samples = {corner: cal_samples(folder, corner) for corner, folder in (checks | only).items()}
+    for corner, found in samples.items():
+        if not any(found):
+            raise MeasureError(f"{(checks | only)[corner]}: no seeded sample at {corner}, only the run without mismatch")
+
+    # DAC group errors at each corner drawn or checked
+    dac = {}
+    runs = dac_mismatch(needed, seeds, build / "dac", args.workers)
+    for corner in needed:
         nominal, errors, residuals = runs[corner]
         units, *_ = np.linalg.lstsq(groups, nominal, rcond=None)
         dac[corner] = dict(nominal=nominal, errors=errors, residuals=residuals, groups=units,
                            cov=np.cov(errors.T, ddof=1))
-        offsets[corner] = offset_sigma(Path(args.offsets) / corner, corner)
 
-    # a gain shift common to every code, beyond the DAC's: from the transistor samples
-    samples = {corner: cal_samples(folder, corner) for corner, folder in checks.items()}
+    # a gain shift common to every code, beyond the DAC's: from the transistor samples of --check
     shift_sigma = {}
-    for corner, found in samples.items():
-        fit = fits[corner]
+    for corner in checks:
+        found, fit = samples[corner], fits[corner]
         base = found[0][2]
         measured = [np.mean(s21 - base) for key, (_, _, s21) in found.items() if key]
         rng = np.random.default_rng(args.seed)
@@ -563,7 +640,7 @@ def record_mismatch(args, command):
                     for e in errors]
         total, from_dac = float(np.std(measured, ddof=1)), float(np.std(dac_part, ddof=1))
         shift_sigma[corner] = (total, from_dac, math.sqrt(max(total ** 2 - from_dac ** 2, 0.0)), len(measured))
-    gain_sigma = max(extra for _, _, extra, _ in shift_sigma.values()) if shift_sigma else 0.0
+    gain_sigma, gain_corner = largest_shift(shift_sigma)
 
     # the draws: each term alone, then all of them
     cases = {"DAC only": lambda c: (dac[c]["cov"], 0.0, 0.0),
@@ -573,15 +650,18 @@ def record_mismatch(args, command):
              "all terms, offset sigma at its limit": lambda c: (dac[c]["cov"], OFFSET_LIMIT_MV, gain_sigma)}
     results = {}
     for case, terms in cases.items():
-        for corner in CORNERS:
+        for corner in corners:
             cov, sigma, shift = terms(corner)
             results[case, corner] = draw(fits[corner], args.draws, args.seed, cov, sigma, shift)
 
     # record
-    lines = header("Calibration under mismatch, model draws", command, [
-        f"The model of calibrated gain was drawn {args.draws} times at each of the five corners (numpy "
+    every = corners == CORNERS
+    where = "each of the five corners" if every else " and ".join(corners)
+    counts = sorted({count for _, count in offsets.values()})
+    lines = header("Calibration under mismatch, model draws" + ("" if every else f" at {where}"), command, [
+        f"The model of calibrated gain was drawn {args.draws} times at {where} (numpy "
         f"seed {args.seed}) on {now()}. The DAC's block runs ({ngspice_version()}) ended "
-        f"{finished((build / 'dac' / c / f'seed_{k}') for c in CORNERS for k in seeds)}. Each corner's fit is "
+        f"{finished((build / 'dac' / c / f'seed_{k}') for c in needed for k in seeds)}. Each corner's fit is "
         "runs/model/fit_CORNER.json (`make model`, extracted lna_core and bias_dac). The SAR of the draws "
         "makes five trials MSB first on the draw's own gain curve, and the best code is the code whose "
         "band-centre S21 lies closest to 13 dB on that curve. Generated by alfselfcal.model_records with the "
@@ -593,12 +673,14 @@ def record_mismatch(args, command):
               "carried back to current through the nominal run's own law, which drops the probe's mismatch "
               "(the core's M1 does not share it), and is fitted by least squares to the six groups. The draws "
               "take the six errors' covariance, correlations included. The chain's offset is the sigma of "
-              "offset_mv over `signoff sim signoff/alfselfcal.toml offset --corner C --samples 10 --out "
-              f"{relative(args.offsets)}/C` at each corner (the row offset_sigma_corners' setting).", "",
+              "offset_mv over the fixed-seed samples of `signoff sim signoff/alfselfcal.toml offset --corner C "
+              f"--samples {' or '.join(map(str, counts))} --out {relative(args.offsets)}/C` at each corner drawn, "
+              "the offset bench with its own integration setting (the row offset_sigma_corners takes 10 samples "
+              "in sign-off).", "",
               "| corner | I(c) sigma at codes 0, 16, 31 (%) | 15 to 16 step sigma (LSB) | fit residual, largest rms (nA) | "
               "offset sigma (mV, samples) | k_det (mV/dB) | trip (dB) |",
               "|---|---|---|---|---|---|---|"]
-    for corner in CORNERS:
+    for corner in corners:
         d, fit = dac[corner], fits[corner]
         drawn = d["errors"] @ groups.T
         rel = [100 * float(np.std(drawn[:, c], ddof=1)) / fit.dac_current[c] for c in (0, 16, 31)]
@@ -612,13 +694,17 @@ def record_mismatch(args, command):
               "at the 15 to 16 carry."]
     if shift_sigma:
         lines += ["", "A gain shift common to every code, beyond what the DAC's draw explains, was read from the "
-                  "transistor samples of section 4 (each sample's S21 at the 32 codes less the no-mismatch run's, "
-                  "averaged over the codes). It stands for the core's own mismatch (M1 against the replica, the "
-                  f"tank's passives). The draws use the largest, {gain_sigma:.3f} dB, at every corner.", "",
+                  "cal bench's transistor samples at "
+                  f"{' and '.join(f'{corner} ({relative(folder)})' for corner, folder in checks.items())} "
+                  "(each sample's S21 at the 32 codes less the no-mismatch run's, averaged over the codes). It "
+                  "stands for the core's own mismatch (M1 against the replica, the tank's passives). The draws use "
+                  f"the largest, {gain_sigma:.3f} dB ({gain_corner}), at every corner.", "",
                   "| corner | samples | common shift sigma (dB) | of it from the DAC (model) | beyond the DAC |",
                   "|---|---|---|---|---|"]
         for corner, (total, from_dac, extra, count) in shift_sigma.items():
             lines.append(f"| {corner} | {count} | {total:.3f} | {from_dac:.3f} | {extra:.3f} |")
+    else:
+        lines += ["", "No transistor samples were given with --check, so the draws take no common gain shift."]
     lines += ["", "## 2. Code error and calibrated S21", "",
               f"The table gives the code error |c* - c_best| over the draws, the share within the limit of "
               f"{LIMIT_LSB} LSB, and the calibrated S21 G(I(c*)) + dG.", "",
@@ -638,36 +724,44 @@ def record_mismatch(args, command):
             errors_all[corner] = error
     # the committed record's plot is doc/model_code_error.png; a record written elsewhere
     # (--record) keeps its plot beside it, so that a trial never overwrites the committed one
-    record = Path(args.record).resolve()
-    png = (ROOT / "doc" / "model_code_error.png" if record == (RUNS / "model-mismatch.md").resolve()
-           else record.with_suffix(".png"))
-    shown = os.path.relpath(png, record.parent)
-    lines += ["", f"The histogram of the code error with all terms is {relative(png)}.", "",
-              f"![code error]({shown})", ""]
-    histogram_png(errors_all, png)
+    if args.no_plot:
+        lines += [""]
+    else:
+        record = Path(args.record).resolve()
+        png = (ROOT / "doc" / "model_code_error.png" if record == (RUNS / "model-mismatch.md").resolve()
+               else record.with_suffix(".png"))
+        shown = os.path.relpath(png, record.parent)
+        lines += ["", f"The histogram of the code error with all terms is {relative(png)}.", "",
+                  f"![code error]({shown})", ""]
+        histogram_png(errors_all, png)
+
+    top = max(int(max(e)) for e in errors_all.values()) + 1
+    lines += ["## 3. Distribution of the code error with all terms", "",
+              "Share of the draws (%) at each code error.", "",
+              "| corner | " + " | ".join(f"{k} LSB" for k in range(top)) + " |", "|---|" + "---|" * top]
+    for corner, error in errors_all.items():
+        share = np.bincount(error, minlength=top) / len(error)
+        lines.append(f"| {corner} | " + " | ".join(f"{100 * s:.1f}" for s in share) + " |")
 
     # transistor samples
-    if samples:
-        lines += ["## 3. Distribution of the code error with all terms", "",
-                  "| corner | " + " | ".join(f"{k} LSB" for k in range(max(int(max(e)) for e in errors_all.values()) + 1)) + " |",
-                  "|---|" + "---|" * (max(int(max(e)) for e in errors_all.values()) + 1)]
-        top = max(int(max(e)) for e in errors_all.values()) + 1
-        for corner, error in errors_all.items():
-            share = np.bincount(error, minlength=top) / len(error)
-            lines.append(f"| {corner} | " + " | ".join(f"{100 * s:.1f}" for s in share) + " |")
+    if compared:
+        used = [corner for corner in compared if corner in checks]
         lines += ["", "## 4. Check against transistor samples", "",
-                  "The draws were checked against transistor samples at "
-                  f"{' and '.join(checks)} only, from `signoff sim signoff/alfselfcal.toml cal --corner C --samples 10 "
-                  "--out DIR` (DIR named below). The whole circuit's cal bench with the kit's mismatch models "
-                  "(extracted lna_core and bias_dac, schematic detector chain) gives each sample's final code and "
-                  "its own 32-code S21 sweep. A "
-                  "seed draws other devices in the cal deck than in the offset bench, so a sample's offset "
+                  f"The draws were checked against transistor samples at {' and '.join(compared)} only, from "
+                  "`signoff sim signoff/alfselfcal.toml cal --corner C --samples N --out DIR` (N and DIR named "
+                  "below). The whole circuit's cal bench with the kit's mismatch models (extracted lna_core and "
+                  "bias_dac, schematic detector chain) gives each sample's final code and its own 32-code S21 "
+                  "sweep. "
+                  + (f"The samples at {' and '.join(used)} also gave the common gain shift of section 1. " if used else "")
+                  + (f"Those at {' and '.join(only)} were used in no term of the draws. " if only else "")
+                  + "A seed draws other devices in the cal deck than in the offset bench, so a sample's offset "
                   "can't be taken from the offset bench. Instead the table gives, for each sample, the model's "
                   "code on the sample's own sweep with no offset, and the interval of offset (mV, by the "
                   "corner's trip and k_det) that puts the model's SAR on the sample's final code.", ""]
-        for corner, found in samples.items():
-            fit = fits[corner]
-            lines += [f"At {corner} ({checks[corner]}):", "",
+        for corner, folder in compared.items():
+            found, fit = samples[corner], fits[corner]
+            count = sum(1 for key in found if key)
+            lines += [f"At {corner} ({count} samples, {relative(folder)}):", "",
                       "| sample | final code | best code | error (LSB) | model code, no offset | offset that gives "
                       "the final code (mV) |", "|---|---|---|---|---|---|"]
             mids = []
@@ -681,12 +775,24 @@ def record_mismatch(args, command):
             measured = [abs(code - best) for key, (code, best, _) in found.items() if key]
             c_star, c_best, _, _ = results["all terms", corner]
             model_error = np.abs(c_star - c_best)
+            spread = lambda values: f"{np.std(values, ddof=1):.2f}" if len(values) > 1 else "none (one value)"
+            implied = (f"The offsets that the samples' codes imply centre at {np.mean(mids):+.2f} mV with a spread "
+                       f"(sigma of the intervals' middles) of {spread(mids)} mV, against the offset bench's sigma "
+                       f"of {offsets[corner][0]:.2f} mV." if mids else
+                       "No sample's code gives a bounded interval of offset.")
             lines += ["", f"Transistor samples: code error mean {np.mean(measured):.2f} LSB, sigma "
-                      f"{np.std(measured, ddof=1):.2f}, range {min(measured)} to {max(measured)}. Model draws: mean "
+                      f"{spread(measured)}, range {min(measured)} to {max(measured)}. Model draws: mean "
                       f"{model_error.mean():.2f}, sigma {model_error.std(ddof=1):.2f}, range {model_error.min()} to "
-                      f"{model_error.max()}. The offsets that the samples' codes imply centre at "
-                      f"{np.mean(mids):+.2f} mV with a spread (sigma of the intervals' middles) of "
-                      f"{np.std(mids, ddof=1):.2f} mV, against the offset bench's sigma of {offsets[corner][0]:.2f} mV.", ""]
+                      f"{model_error.max()}. {implied}", "",
+                      "| code error (LSB) | transistor samples | model draws (%) |", "|---|---|---|"]
+            lines += [f"| {k} | {n} | {share:.2f} |" for k, n, share in error_counts(measured, model_error)]
+            worst, keys = worst_samples(found)
+            within = sum(error <= LIMIT_LSB for error in measured)
+            lines += ["", f"Largest sample error {worst} LSB (sample{'s' if len(keys) > 1 else ''} "
+                      f"{', '.join(map(str, keys))}); the draws reach {worst} LSB or more in "
+                      f"{100 * np.mean(model_error >= worst):.2f} % of {len(model_error)}. Within {LIMIT_LSB} LSB: "
+                      f"{within} of {len(measured)} samples, {100 * np.mean(model_error <= LIMIT_LSB):.2f} % of the "
+                      "draws.", ""]
     Path(args.record).write_text("\n".join(lines).rstrip() + "\n")
     return 0
 
@@ -962,8 +1068,18 @@ def main(argv=None):
     parser.add_argument("--draws", type=int, default=2000)
     parser.add_argument("--seeds", type=int, default=15)
     parser.add_argument("--seed", type=int, default=1)
-    parser.add_argument("--offsets", default="build/model-records/offset")
-    parser.add_argument("--check", action="append", default=[])
+    parser.add_argument("--offsets", default="build/model-records/offset",
+                        help="mismatch: finished offset runs, DIR/CORNER for each corner drawn")
+    parser.add_argument("--offset-samples", type=int, default=30,
+                        help="mismatch: the samples that each corner's offset run must hold")
+    parser.add_argument("--corners", default=",".join(CORNERS), help="mismatch: the corners drawn")
+    parser.add_argument("--check", action="append", default=[],
+                        help="mismatch: CORNER=DIR, cal samples that give the common gain shift and are set "
+                             "against the draws where CORNER is drawn; tone: DIR")
+    parser.add_argument("--check-only", action="append", default=[],
+                        help="mismatch: CORNER=DIR, cal samples set against the draws and used in no term")
+    parser.add_argument("--no-plot", action="store_true",
+                        help="mismatch: no histogram (section 3 of the record gives the distribution)")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--cells", help="tone: a netlist that signoff composed (a run's cells.spice)")
     parser.add_argument("--record", help="the record's file (default runs/model-WHAT.md)")

@@ -230,3 +230,18 @@ The table holds every finding in the order in which it was raised.
      - One calibration transient at typical: schematic 162.6 s, Magic's netlist 343.7 s,
        merged 168.9 s (core); DAC merged 2:46 against schematic 2:41.
      - Fixed
+   * - E4
+     - The model's 5000 draws a corner put 12 beyond 6 LSB at slow_hot and one at fast_hot,
+       where no transistor sample runs; the model's offset term came from 10 offset-bench
+       samples a corner.
+     - Moderate (serious with E1)
+     - The model's offset term from 30 offset-bench samples a corner (``make model-offsets``,
+       or finished runs through ``OFFSETS=DIR``): sigma 0.510, 0.473, 0.537, 0.509 and
+       0.567 mV at typical, slow_cold, slow_hot, fast_cold and fast_hot (``signoff sim
+       signoff/alfselfcal.toml offset --corner C --samples 30 -j 3``, 2026-12-25, commit
+       4806ad2; 0.582, 0.510, 0.646, 0.547 and 0.691 mV over 10). The cal bench's 10
+       samples at slow_hot set against the model's draws there (``make mismatch-slow-hot``).
+     - ``make model-mismatch`` (runs/model-mismatch.md) and ``make mismatch-slow-hot``
+       (runs/mismatch-slow-hot.md); tests/test_model_records.py.
+     - Open: neither record has been made at the converged setting yet; fast_hot has no
+       transistor samples

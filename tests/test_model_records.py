@@ -217,3 +217,153 @@ def test_p1db_needs_a_bracket():
         model_records.p1db(levels, [14.0, 13.9, 13.2])
     with pytest.raises(MeasureError):
         model_records.p1db(levels, [14.0, 13.9, 13.2], reference_db=16.0)
+
+
+# ---- the offset term from 30 samples, and transistor samples against the draws
+def offset_runs(folder, corner, values):
+    for k, value in enumerate(values, 1):
+        run = folder / "spec" / "offset" / f"{corner}_sample_{k}"
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(f"trip_mv = {value - 14.466}\noffset_mv = {value}\n")
+
+
+def test_offset_sigma_of_30_known_samples(tmp_path):
+    values = [0.1 * ((-1) ** k) * (k % 7) for k in range(1, 31)]
+    offset_runs(tmp_path, "slow_hot", values)
+    sigma, count = model_records.offset_sigma(tmp_path, "slow_hot", 30)
+    assert count == 30
+    assert sigma == pytest.approx(np.std(values, ddof=1), rel=1e-12)
+
+
+def test_offset_sigma_fails_on_another_count_or_numbering(tmp_path):
+    offset_runs(tmp_path / "short", "typical", [0.1 * k for k in range(29)])
+    with pytest.raises(MeasureError):
+        model_records.offset_sigma(tmp_path / "short", "typical", 30)
+    offset_runs(tmp_path / "gap", "typical", [0.1 * k for k in range(30)])
+    spec = tmp_path / "gap" / "spec" / "offset"
+    (spec / "typical_sample_30").rename(spec / "typical_sample_31")
+    with pytest.raises(MeasureError):
+        model_records.offset_sigma(tmp_path / "gap", "typical", 30)
+
+
+def test_worst_samples_in_either_order():
+    s21 = np.zeros(32)
+    found = {0: (10, 19, s21), 1: (12, 13, s21), 2: (9, 14, s21), 3: (20, 15, s21), 4: (7, 7, s21)}
+    assert model_records.worst_samples(found) == (5, [2, 3])
+    assert model_records.worst_samples(dict(reversed(list(found.items())))) == (5, [2, 3])
+    with pytest.raises(MeasureError):
+        model_records.worst_samples({0: (10, 12, s21)})
+
+
+def test_largest_shift_in_either_order():
+    shifts = {"typical": (0.139, 0.124, 0.063, 10), "slow_cold": (0.186, 0.169, 0.077, 10)}
+    assert model_records.largest_shift(shifts) == (0.077, "slow_cold")
+    assert model_records.largest_shift(dict(reversed(list(shifts.items())))) == (0.077, "slow_cold")
+    assert model_records.largest_shift({}) == (0.0, None)
+
+
+def test_error_counts_known_answer():
+    rows = model_records.error_counts([1, 3, 3], np.array([0, 1, 1, 2, 2, 2, 5, 1]))
+    assert rows == [(0, 0, 12.5), (1, 1, 37.5), (2, 0, 37.5), (3, 2, 0.0), (4, 0, 0.0), (5, 0, 12.5)]
+
+
+def test_corner_folders_and_lists_refuse_garbled_items():
+    found = model_records.corner_folders(["slow_hot=b", "typical=a"], "--check")
+    assert list(found.items()) == [("typical", "a"), ("slow_hot", "b")]
+    for items in (["slow_hot"], ["slowhot=b"], ["slow_hot="], ["typical=a", "typical=b"]):
+        with pytest.raises(ValueError):
+            model_records.corner_folders(items, "--check")
+    assert model_records.corner_list("slow_hot,typical") == ["typical", "slow_hot"]
+    for text in ("", "slow_hot,slow_hot", "slow-hot"):
+        with pytest.raises(ValueError):
+            model_records.corner_list(text)
+
+
+def cal_runs(folder, corner, fit, codes):
+    """A cal run's folders: the run without mismatch, then a sample for each (final, best) code pair."""
+    s21 = " ".join(f"{fit.s21_db(c):.4f}" for c in range(model.CODES))
+    for k, (code, best) in enumerate(codes):
+        run = folder / "spec" / "cal" / (corner if k == 0 else f"{corner}_sample_{k}")
+        run.mkdir(parents=True)
+        (run / "post.log").write_text(f"code = {code}\nsweep_best_code = {best}\n"
+                                      f"S21 at 2.14 GHz by code 0..31 (dB): {s21}\n")
+
+
+@pytest.fixture
+def slow_hot_inputs(tmp_path, monkeypatch):
+    """Fits, offset runs, DAC runs and cal samples for a one-corner record with a check-only corner."""
+    fits = tmp_path / "fits"
+    fits.mkdir()
+    for corner in ("typical", "slow_hot"):
+        fit = ramp_fit()
+        fit.corner = corner
+        fit.save(fits / f"fit_{corner}.json")
+    monkeypatch.setattr(model, "RECORDED", fits)
+    rng = np.random.default_rng(4)
+
+    def dac_runs(corners, seeds, folder, workers=1):
+        nominal = np.array(ramp_fit().dac_current)
+        return {c: (nominal, 1e-7 * rng.normal(size=(len(seeds), 6)), np.full(len(seeds), 1e-9)) for c in corners}
+
+    monkeypatch.setattr(model_records, "dac_mismatch", dac_runs)
+    monkeypatch.setattr(model_records, "finished", lambda folders: "(test)")
+    monkeypatch.setattr(model_records, "ngspice_version", lambda: "ngspice-test")
+    offset_runs(tmp_path / "offset" / "slow_hot", "slow_hot", [0.2 * math.sin(k) for k in range(30)])
+    fit = ramp_fit()
+    code = fit.code()
+    cal_runs(tmp_path / "cal-typical", "typical", fit, [(code, code), (code, code + 1), (code + 1, code)])
+    cal_runs(tmp_path / "cal-slow_hot", "slow_hot", fit, [(code, code), (code, code + 1), (code - 3, code),
+                                                          (code + 3, code)])
+    return tmp_path
+
+
+def mismatch_argv(inputs, *more):
+    return ["mismatch", "--corners", "slow_hot", "--draws", "200", "--seeds", "3", "--build", str(inputs / "build"),
+            "--offsets", str(inputs / "offset"), "--check", f"typical={inputs / 'cal-typical'}",
+            "--record", str(inputs / "record.md"), *more]
+
+
+def test_one_corner_record_sets_samples_against_the_draws(slow_hot_inputs):
+    inputs = slow_hot_inputs
+    assert model_records.main(mismatch_argv(inputs, "--check-only", f"slow_hot={inputs / 'cal-slow_hot'}",
+                                            "--no-plot")) == 0
+    text = (inputs / "record.md").read_text()
+    assert not (inputs / "record.png").exists() and "histogram" not in text
+    assert text.startswith("# Calibration under mismatch, model draws at slow_hot\n")
+    assert "drawn 200 times at slow_hot (numpy seed 1)" in text
+    assert "Generated by alfselfcal.model_records" in text
+    assert "--samples 30 --out" in text
+    assert "| slow_hot | " in text and "| fast_hot | " not in text
+    assert "The samples at typical" not in text
+    assert "Those at slow_hot were used in no term of the draws." in text
+    assert "At slow_hot (3 samples, " in text and "At typical (" not in text
+    # samples' errors 1, 3 and 3 (the run without mismatch is no sample)
+    table = text[text.index("| code error (LSB) | transistor samples | model draws (%) |"):]
+    rows = [line.split(" | ") for line in table.splitlines()[2:] if line.startswith("|")]
+    assert [int(row[1]) for row in rows][:4] == [0, 1, 0, 2]
+    shares = {int(row[0].strip("| ")): float(row[2].strip(" |")) for row in rows}
+    line = next(l for l in text.splitlines() if l.startswith("Largest sample error"))
+    assert line.startswith("Largest sample error 3 LSB (samples 2, 3); the draws reach 3 LSB or more in ")
+    assert float(line.split("or more in ")[1].split(" %")[0]) == pytest.approx(
+        sum(share for k, share in shares.items() if k >= 3), abs=0.02)
+    assert "Within 6 LSB: 3 of 3 samples" in line
+
+
+def test_one_corner_record_refuses_missing_or_garbled_inputs(slow_hot_inputs):
+    inputs = slow_hot_inputs
+    with pytest.raises(ValueError):      # a check-only corner that is not drawn
+        model_records.main(mismatch_argv(inputs, "--check-only", f"typical={inputs / 'cal-typical'}"))
+    with pytest.raises(ValueError):      # garbled
+        model_records.main(mismatch_argv(inputs, "--check-only", str(inputs / "cal-slow_hot")))
+    with pytest.raises(MeasureError):    # missing samples
+        model_records.main(mismatch_argv(inputs, "--check-only", f"slow_hot={inputs / 'nowhere'}"))
+    with pytest.raises(MeasureError):    # offset runs of 30 samples where 10 are asked for
+        model_records.main(mismatch_argv(inputs, "--offset-samples", "10"))
+    nominal_only = inputs / "cal-nominal"
+    cal_runs(nominal_only, "slow_hot", ramp_fit(), [(11, 11)])
+    with pytest.raises(MeasureError):    # no seeded sample
+        model_records.main(mismatch_argv(inputs, "--check-only", f"slow_hot={nominal_only}"))
+    (inputs / "cal-slow_hot" / "spec" / "cal" / "slow_hot_sample_2" / "post.log").write_text("code = 9\n")
+    with pytest.raises(MeasureError):    # a garbled sample
+        model_records.main(mismatch_argv(inputs, "--check-only", f"slow_hot={inputs / 'cal-slow_hot'}"))
+    assert not (inputs / "record.md").exists()

@@ -145,6 +145,8 @@ The Makefile's targets are the user's verbs, listed in the following table.
 | `make layout`, `make extracted` | GDS of the drawn cells into build/gds/, and their extracted netlists with equal fingers merged |
 | `make crossings` | the cal and offset benches at the four crossings of benches/crossings.toml |
 | `make mismatch-slow` | the cal bench's 10 fixed-seed samples at slow_cold (the row cal_code_mismatch_slow alone) |
+| `make mismatch-slow-hot` | after `make model-mismatch`: the cal bench's 10 fixed-seed samples at slow_hot, set against the model's draws there, which take no term from them (runs/mismatch-slow-hot.md; not run yet) |
+| `make model-offsets` | the offset bench's 30 fixed-seed samples at each corner, the model's offset term; `make model-mismatch` runs it unless OFFSETS=DIR names finished runs of it |
 | `make iip3-sweep` | the two-tone level sweep and the one-tone floor (runs/iip3-sweep.md) |
 | `make model CORNER=...` | the model fitted from block runs at one corner, against the whole circuit's calibration in the same run; records the fit in runs/model/ and prints the distance (about 4 minutes; up to four single-threaded ngspice runs at once) |
 | `make datasheet` | doc/datasheet.md and its plots from the latest sign-off run (build/signoff/) and runs/ |
