@@ -23,7 +23,7 @@
 * 1.244 mV lower, where the largest code offset plus three sigma of the chain's offset is least
 * (runs/threshold-centring.md). It is negative because a PMOS follower's det falls as the
 * amplitude rises (ip/peak_det.sp).
-.param vdb=0.25 vthr_off=-0.033875
+.param vdb=0.25 vthr_off=-0.033525
 .param vthr={vdb+vthr_off}
 
 Vsup vsup 0 {vdd}
