@@ -15,11 +15,26 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = PDK / "libs.tech/ngspice/models"
 STDCELLS = PDK / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "alfselfcal.toml"
+FIXTURE = Path(__file__).resolve().parent.parent / "benches" / "fixture.sp"
+_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
 def sign_off_options():
     """The sign-off's integration setting ([spice] options), which every block run shares."""
     return tomllib.loads(CONFIG.read_text())["spice"]["options"]
+
+
+def fixture_param(name):
+    """A .param value of benches/fixture.sp (SPICE suffixes read), so that block runs and post
+    scripts take the IP's own levels and times from the one place that sets them."""
+    found = re.search(rf"(?m)^\.param\b.*\b{name}=(\S+)", FIXTURE.read_text())
+    if not found:
+        raise ValueError(f"benches/fixture.sp has no .param {name}")
+    number = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", found[1].lower())
+    if not number:
+        raise ValueError(f"benches/fixture.sp: {name}={found[1]} is not a number")
+    return float(number[1]) * _SCALE.get(number[2], 1.0)
+
 
 # The five corners of the specification's sign-off table (process, vdd, temp, passives).
 CORNERS = {

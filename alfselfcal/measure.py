@@ -111,30 +111,38 @@ def falling_edges(t, v, level):
 RIPPLE_HZ = 2.14e9   # the calibration tone: the hold nodes ripple at it
 
 
-def decision_errors(t, strobe, margin_v, decision, vdd, after, settle=15e-9, limit=0.5e-3,
-                    window=5 / RIPPLE_HZ):
-    """Decisions whose bit disagrees with the sign of the margin beyond 0.5 mV (review R11, P4).
+def decisions(t, strobe, margin_v, decision, vdd, after, settle=15e-9, window=5 / RIPPLE_HZ):
+    """Each decision of the latch after a time: [(strobe edge, margin, bit)].
 
     The margin (det - ref with the detector's sign, positive above the threshold) is averaged
     over whole periods of the tone before each falling edge of the strobe; the held bit is read
-    settle seconds after the edge, since the latch may take up to 15 ns at slow_hot. Returns
-    (errors, decisions, smallest |margin|); no decision at all, or an undecided bit, raises.
+    settle seconds after the edge, since the latch may take up to 15 ns at slow_hot. No
+    decision at all, or an undecided bit, raises.
     """
     t = np.asarray(t, float)
     edges = [edge for edge in falling_edges(t, strobe, vdd / 2) if edge > after]
     edges = [edge for edge in edges if edge + settle <= t[-1]]
     if not edges:
         raise MeasureError("the latch was never strobed after release")
-    errors, smallest = 0, math.inf
+    taken = []
     for edge in edges:
         margin = average(t, margin_v, max(edge - window, t[0]), edge)
         bit = float(np.interp(edge + settle, t, decision))
         if 0.2 * vdd < bit < 0.8 * vdd:
             raise MeasureError(f"the decision at {edge * 1e9:.1f} ns is {bit:.3f} V, neither 0 nor 1")
-        smallest = min(smallest, abs(margin))
-        if abs(margin) > limit and (bit > vdd / 2) != (margin > 0):
-            errors += 1
-    return errors, len(edges), smallest
+        taken.append((float(edge), margin, int(bit > vdd / 2)))
+    return taken
+
+
+def decision_errors(t, strobe, margin_v, decision, vdd, after, settle=15e-9, limit=0.5e-3,
+                    window=5 / RIPPLE_HZ):
+    """Decisions whose bit disagrees with the sign of the margin beyond 0.5 mV (review R11, P4).
+
+    The decisions are those of decisions(). Returns (errors, decisions, smallest |margin|).
+    """
+    taken = decisions(t, strobe, margin_v, decision, vdd, after, settle, window)
+    errors = sum(1 for _, margin, bit in taken if abs(margin) > limit and bool(bit) != (margin > 0))
+    return errors, len(taken), min(abs(margin) for _, margin, _ in taken)
 
 
 def average(t, v, start, stop):

@@ -18,10 +18,12 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, rf
+from .kit import fixture_param
 from .measure import MeasureError, column, complex_column
 
-T_RELEASE = float(os.environ.get("SIGNOFF_T_REL", "210e-9"))  # benches/fixture.sp: rst_n rises at t_rel
 TARGET_DB = 13.0          # the specification's gain, band centre
+CODE_SETTLE = 2e-9        # the code is read at least this long after done (lines through buffers)
+POWER_WINDOW = (10e-9, 50e-9)   # supply power is read over done + 10 ns to done + 50 ns
 # The detector's sign: det FALLS as the RF amplitude rises (PMOS followers, ip/peak_det.sp),
 # so ref - det > 0 means "above the threshold", which the latch reports as q = 1.
 DETECTOR_SIGN = -1
@@ -50,13 +52,28 @@ def supply():
         raise MeasureError("SIGNOFF_VDD is not set to a number") from error
 
 
+def release():
+    """The release of rst_n (s): the fixture's t_rel, or the run's own (`signoff sim --at t_rel=...`)."""
+    given = os.environ.get("SIGNOFF_T_REL")
+    try:
+        return float(given) if given else fixture_param("t_rel")
+    except ValueError as error:
+        raise MeasureError(f"no release time: {error}") from error
+
+
 def calibration(run, vdd):
-    """Figures of the calibration transient: (code, done time from release, its block)."""
+    """Figures of the calibration transient: (code, done time from release, its block, release).
+
+    The code is read at the transient's end, which must come at least CODE_SETTLE after done."""
+    released = release()
     tran = measure.read_wrdata(run / "cal_tran.txt")[0]
     t = column(tran, "time")
     code = measure.code_from_levels([column(tran, name)[-1] for name in CODE_LINES], vdd)
-    done = measure.first_rise(t, column(tran, "v(done)"), vdd / 2, after=T_RELEASE)
-    return code, done - T_RELEASE, tran
+    done = measure.first_rise(t, column(tran, "v(done)"), vdd / 2, after=released)
+    if t[-1] < done + CODE_SETTLE:
+        raise MeasureError(f"the calibration transient ends {(t[-1] - done) * 1e9:.2f} ns after done, "
+                           f"before the code lines have settled ({CODE_SETTLE * 1e9:g} ns)")
+    return code, done - released, tran, released
 
 
 def read_back(run, name, wanted, vdd):
@@ -73,7 +90,7 @@ def read_back(run, name, wanted, vdd):
 
 def cal():
     run, vdd = folder(), supply()
-    code, done, tran = calibration(run, vdd)
+    code, done, tran, released = calibration(run, vdd)
     read_back(run, "cal_rb.txt", range(32), vdd)
     sweep = measure.read_wrdata(run / "cal_sp.txt")
     if len(sweep) != 32:
@@ -82,12 +99,16 @@ def cal():
     best = int(np.argmin(abs(s21 - TARGET_DB)))
     t = column(tran, "time")
     margin = DETECTOR_SIGN * (column(tran, "v(xtop.det)") - column(tran, "v(xtop.ref)"))
-    errors, decisions, _ = measure.decision_errors(t, column(tran, "v(xtop.lclk)"), margin,
-                                                   column(tran, "v(xtop.q)"), vdd, after=T_RELEASE)
+    strobe, bit = column(tran, "v(xtop.lclk)"), column(tran, "v(xtop.q)")
+    taken = measure.decisions(t, strobe, margin, bit, vdd, after=released)
+    errors, decisions, _ = measure.decision_errors(t, strobe, margin, bit, vdd, after=released)
     if decisions != 5:
         raise MeasureError(f"the latch decided {decisions} times after release, not 5")
-    start = T_RELEASE + done + 10e-9
-    power = -measure.average(t, column(tran, "i(vsup)"), start, min(start + 40e-9, t[-1])) * vdd * 1e3
+    print("decisions after release (ns: margin mV, bit): "
+          + ", ".join(f"{(edge - released) * 1e9:.1f}: {value * 1e3:+.4f} {bit}" for edge, value, bit in taken))
+    # the window must lie inside the run: a transient cut short fails here
+    power = -measure.average(t, column(tran, "i(vsup)"), released + done + POWER_WINDOW[0],
+                             released + done + POWER_WINDOW[1]) * vdd * 1e3
     step = s21[code + 1] - s21[code] if code < 31 else s21[code] - s21[code - 1]
     print(f"code = {code}")
     print(f"sweep_best_code = {best}")
@@ -102,7 +123,7 @@ def cal():
 
 def small_signal_codes(run, vdd):
     """The calibration, then the codes that the small-signal passes were set to: calibrated, 0, 31."""
-    code, done, _ = calibration(run, vdd)
+    code, done, _, _ = calibration(run, vdd)
     print(f"code = {code}")
     return code
 
@@ -149,10 +170,8 @@ def noise():
 
 def iip3():
     run, vdd = folder(), supply()
-    code, done, _ = calibration(run, vdd)
+    code, done, _, _ = calibration(run, vdd)   # raises unless the code was read after done
     print(f"code = {code}")
-    if not T_RELEASE + done < CAL_END:
-        raise MeasureError(f"calibration was not done by the end of its transient ({done * 1e9:.0f} ns after release)")
     block = measure.read_wrdata(run / "iip3_tran.txt")[0]
     held = {measure.code_from_levels([column(block, line)[k] for line in CODE_LINES], vdd)
             for k in (0, len(column(block, "time")) - 1)}
@@ -164,7 +183,6 @@ def iip3():
     say("iip3_dbm", worst, ".3f")
 
 
-CAL_END = 620e-9               # benches/iip3.sp: the calibration transient's end, where the code is read
 IIP3_WINDOW = (50e-9, 150e-9)   # 100 ns of the two-tone run: whole periods of 2.11, 2.13, 2.15 and 2.17 GHz
 
 

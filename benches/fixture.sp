@@ -9,11 +9,17 @@
 * 2.15 GHz instead: only the iip3 bench sets t_two within its run); rfout into port 2 (50 ohm,
 * noiseless in .noise, as ngspice's port is); iref PTAT, 10 uA at
 * 27 C (the chip's bias generator's law, 10 uA x T/300.15 K, one formula at every corner);
-* vdb and vthr through 1 kohm. Reset is held for t_rel = 210 ns after supply and tone are up
-* (review R2); the logic runs inside this one transient (review R1).
+* vdb and vthr through 1 kohm. Reset is held for t_rel = 110 ns after supply and tone are up
+* (review R2): with reset held, det - ref settles within 20 uV (0.05 of the smallest move for
+* one code) by 89.5 ns at the slowest corner, fast_cold, and vb and vdd sooner
+* (benches/runs/settle_reset.sp, runs/r12-ci-time.md); 110 ns is the first release after that
+* which lies 2.5 ns before a rising edge of the clock, the phase of the R2 record. t_rel is set
+* here alone: the benches end their transients from it and the post scripts read it here. The
+* logic runs inside this one transient (review R1).
 .include ../ip/alfselfcal.sp
 
-.param t_rel=210n
+.param t_rel=110n
+.csparam t_rel={t_rel}
 .param a_rf=0.03557 t_two=1 a_two=0.02 two=1
 .param code_mode=0 code_set=16
 * Detector levels: vdb biases the PMOS followers' gates. The threshold vthr - vdb is one

@@ -4,14 +4,19 @@
 * the mismatch draw) and reads it back at the DAC inputs (review R1): sp_rb.txt. Band
 * sweep at the calibrated code: sp_band.txt; 0.1-10 GHz at each code for K and |Delta|:
 * sp_s.txt. `python -m alfselfcal.post sparam` prints the figures.
+* The calibration transient ends 310 ns after the release (the fixture's t_rel): done comes
+* 303.1-303.3 ns after it at every corner, and the code is read at the end, which the post
+* checks comes at least 2 ns after done. Saved: done and the code lines, which the post
+* reads, and vdd, from which the deck reads the code.
 .include fixture.sp
 
 .control
 save v(done) v(vdd) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)
-tran 10p 620n 0 10p
+let t_stop = t_rel + 310n
+tran 10p $&t_stop 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata cal_tran.txt v(done) v(vdd) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)
+wrdata cal_tran.txt v(done) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)
 let n = length(time) - 1
 let half = v(vdd)[n] / 2
 let calcode = 16*(v(xtop.b4)[n] gt half) + 8*(v(xtop.b3)[n] gt half) + 4*(v(xtop.b2)[n] gt half) + 2*(v(xtop.b1)[n] gt half) + (v(xtop.b0)[n] gt half)

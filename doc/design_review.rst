@@ -43,8 +43,12 @@ The table holds every finding in the order in which it was raised.
    * - R2
      - A release soon after t = 0 decides bit 4 on an unsettled bias.
      - Serious
-     - rst_n is held low 210 ns with supply and tone up.
-     - runs/r2-release-phase.md (release at two clock phases, same code, no decision error).
+     - rst_n is held low with supply and tone up: 110 ns, the first release 2.5 ns before a
+       rising clock edge after det - ref has settled within 20 uV at the slowest corner
+       (89.5 ns, fast_cold; 210 ns before that record).
+     - runs/r2-release-phase.md (release at two clock phases, same code, no decision error);
+       benches/runs/settle_reset.sp at the five corners and the 620 ns benches against the
+       shortened ones (runs/r12-ci-time.md).
      - Covered
    * - R3
      - A detector on the drain sees each code step's DC move and a drain-to-port ratio that

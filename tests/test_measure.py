@@ -155,3 +155,56 @@ def test_decision_errors_fail_without_a_strobe_or_with_an_undecided_bit():
         measure.decision_errors(t, strobe * 0, margin, bit, 1.2, after=0)
     with pytest.raises(MeasureError):
         measure.decision_errors(t, strobe, margin, bit * 0 + 0.6, 1.2, after=0)
+
+
+def test_decisions_list_each_margin_and_bit():
+    t, strobe, margin, bit = decisions([5e-3, -0.3e-3, 2e-3], [1, 1, 0])
+    taken = measure.decisions(t, strobe, margin, bit, 1.2, after=0)
+    assert [edge for edge, _, _ in taken] == pytest.approx([25e-9, 75e-9, 125e-9], abs=0.2e-9)
+    assert [value for _, value, _ in taken] == pytest.approx([5e-3, -0.3e-3, 2e-3])
+    assert [b for _, _, b in taken] == [1, 1, 0]
+    # only the decisions after a time count
+    assert len(measure.decisions(t, strobe, margin, bit, 1.2, after=50e-9)) == 2
+
+
+# ---- the post scripts' reading of a calibration transient (alfselfcal.post)
+
+def calibration_run(folder, end, done_at=150e-9, vdd=1.2):
+    """A cal_tran.txt with done rising at done_at, the code 12 on its lines, ending at end."""
+    t = np.arange(0, end + 1e-12, 0.1e-9)
+    lines = {"v(done)": np.where(t >= done_at, vdd, 0.0), "i(vsup)": np.full_like(t, -5e-3)}
+    for name, level in zip(["b4", "b3", "b2", "b1", "b0"], [0, 1, 1, 0, 0]):
+        lines[f"v(xtop.{name})"] = np.full_like(t, level * vdd)
+    names = ["time", *lines]
+    rows = [" ".join(names)] + [" ".join(f"{value:.6e}" for value in [t[k], *(v[k] for v in lines.values())])
+                                for k in range(len(t))]
+    (folder / "cal_tran.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_calibration_reads_the_release_from_the_fixture_or_the_run(tmp_path, monkeypatch):
+    from alfselfcal import kit, post
+    monkeypatch.delenv("SIGNOFF_T_REL", raising=False)
+    assert post.release() == kit.fixture_param("t_rel")
+    monkeypatch.setenv("SIGNOFF_T_REL", "50e-9")
+    calibration_run(tmp_path, 160e-9)
+    code, done, _, released = post.calibration(tmp_path, 1.2)
+    assert (code, released) == (12, 50e-9) and done == pytest.approx(100e-9, abs=0.1e-9)
+
+
+def test_calibration_fails_when_the_run_ends_too_soon_after_done(tmp_path, monkeypatch):
+    from alfselfcal import post
+    monkeypatch.setenv("SIGNOFF_T_REL", "50e-9")
+    calibration_run(tmp_path, 151e-9)           # 1 ns after done: the code lines may still move
+    with pytest.raises(MeasureError):
+        post.calibration(tmp_path, 1.2)
+    calibration_run(tmp_path, 140e-9)           # done never came
+    with pytest.raises(MeasureError):
+        post.calibration(tmp_path, 1.2)
+
+
+def test_fixture_param_reads_spice_suffixes_and_fails_on_a_missing_name():
+    from alfselfcal import kit
+    assert kit.fixture_param("vthr_off") < 0
+    assert 1e-9 < kit.fixture_param("t_rel") < 1e-6
+    with pytest.raises(ValueError):
+        kit.fixture_param("no_such_param")
