@@ -503,7 +503,7 @@ class Sheet:
         for value in values:
             if value.netlist in ("configured", "layout"):
                 labels.add("drawn layout (GDS), own measure" if value.netlist == "configured" else "extracted layout")
-            elif bench == "model":
+            elif bench in ("model", "model_blocks"):
                 labels.add("model, fitted to block runs")
             else:
                 labels.add(netlist_of(run_folder(self.spec_dir, bench, value.where, self.corners), self.cells))

@@ -39,7 +39,7 @@ class Fit:
     core_nf_db: list           # F at those points
     trip_ain_mv: float         # detector input amplitude at the trip
     a_rf: float                # source open-circuit amplitude, V
-    det_mv_per_db: float       # k_det
+    det_mv_per_db: float       # k_det; None when it was not simulated (the model's block runs alone)
     gain_coef: list = field(default_factory=list)
     nf_coef: list = field(default_factory=list)
 
@@ -77,7 +77,7 @@ class Fit:
     def code(self, offset_mv=0.0, currents=None):
         """The SAR's floor code; currents replaces I(c) (a mismatch draw of the DAC)."""
         currents = self.dac_current if currents is None else currents
-        trip = self.trip_db + offset_mv / self.det_mv_per_db
+        trip = self.trip_db + (offset_mv / self.det_mv_per_db if offset_mv else 0.0)
         below = [c for c in range(CODES) if self.gain_db(currents[c]) <= trip]
         return max(below) if below else 0
 

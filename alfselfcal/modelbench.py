@@ -4,13 +4,19 @@
 """Fits the model at one corner from block simulations, and checks it against the whole
 circuit's calibration on transistors in the same run.
 
-The DAC's run comes first (the core's bias range follows from it); then the core, the two
-detector runs and the whole circuit run side by side, each one single-threaded ngspice, so a
-corner takes about as long as the whole circuit's calibration alone.
+    python -m alfselfcal.modelbench            the model bench: blocks, fit, whole circuit
+    python -m alfselfcal.modelbench --blocks   the model's own figures from its block runs alone
+
+The DAC's run comes first (the core's bias range follows from it); then the whole circuit,
+the two detector runs and the core run side by side, at most three single-threaded ngspice at
+once, so a corner takes about as long as the whole circuit's calibration alone. With --blocks
+only the DAC, the core and the detector chain's trip run (no whole circuit, no step per dB),
+and the model's own figures are printed: its calibrated code, the code whose model S21 is
+closest to 13 dB, their distance, its calibrated S21 and its trip.
 
 Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR set), once
-for each corner. Prints the figures as name = value and writes fit.json; exits non-zero
-when a simulation fails or an output can't be read.
+for each corner. Prints the figures as name = value, and the model bench writes fit.json;
+exits non-zero when a simulation fails or an output can't be read.
 """
 
 import math
@@ -22,28 +28,19 @@ from pathlib import Path
 
 import numpy as np
 
-from . import kit, measure, model
+from . import kit, measure, model, post
+from .kit import fixture_param
 from .measure import MeasureError, column, complex_column
 from .rf import nf_db
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
-T_RELEASE = 210e-9
-CODE_LINES = ["v(xtop.b4)", "v(xtop.b3)", "v(xtop.b2)", "v(xtop.b1)", "v(xtop.b0)"]
 CORE_POINTS = 9
 STEP_DB = 0.13               # det_step's tone step for one code
+TARGET_DB = post.TARGET_DB   # the specification's gain, band centre
 
 
 # ---- deck composition
-
-def fixture_param(name):
-    """A .param value of the fixture, so that the blocks see the IP's own levels."""
-    text = (BENCHES / "fixture.sp").read_text()
-    found = re.search(rf"(?m)^\.param\b.*\b{name}=(\S+)", text)
-    if not found:
-        raise MeasureError(f"benches/fixture.sp has no .param {name}")
-    return float(found[1])
-
 
 def without_cells(lines, drop):
     """Lines with the subcircuits named in drop left out."""
@@ -152,10 +149,10 @@ def run_step(header, netlist, folder):
 
 
 def run_circuit(header, netlist, folder, vdd):
-    """The whole circuit's calibration and its 32-code sweep (benches/cal.sp)."""
+    """The whole circuit's calibration and its 32-code sweep (benches/cal.sp). The code is read
+    as the cal bench's post reads it, which fails unless done came and the code settled."""
     kit.run(compose(BENCHES / "cal.sp", header, netlist, folder=folder), folder, minutes=30)
-    tran = measure.read_wrdata(Path(folder) / "cal_tran.txt")[0]
-    code = measure.code_from_levels([column(tran, name)[-1] for name in CODE_LINES], vdd)
+    code = post.calibration(Path(folder), vdd)[0]
     sweep = measure.read_wrdata(Path(folder) / "cal_sp.txt")
     if len(sweep) != model.CODES:
         raise MeasureError(f"cal_sp.txt holds {len(sweep)} codes, not {model.CODES}")
@@ -165,41 +162,71 @@ def run_circuit(header, netlist, folder, vdd):
 
 # ---- the bench
 
-def main():
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        folder, corner = Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        raise MeasureError(f"run this under signoff: {error}") from error
-
+def fit_blocks(header, netlist, folder, corner, vdd, circuit=False):
+    """The model fitted from block runs: the DAC first, then the core and the detector chain's
+    trip side by side; with circuit, the step per dB and the whole circuit's calibration too.
+    At most three ngspice runs at once: the core's short run waits for the step's, and the
+    whole circuit's run, the longest, is not lengthened by it.
+    Returns (fit, (circuit code, circuit S21 by code) or None)."""
     dac = run_dac(header, netlist, folder / "dac")
     low, high = 0.85 * min(dac) / dac[16], 1.15 * max(dac) / dac[16]
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        circuit = pool.submit(run_circuit, header, netlist, folder / "circuit", vdd)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        whole = pool.submit(run_circuit, header, netlist, folder / "circuit", vdd) if circuit else None
         trip = pool.submit(run_trip, header, netlist, folder / "det")
-        step = pool.submit(run_step, header, netlist, folder / "det")
+        step = pool.submit(run_step, header, netlist, folder / "det") if circuit else None
         core = pool.submit(run_core, header, netlist, folder / "core", low, high)
         current, s21, noise = core.result()
-        trip_ain, per_db = trip.result(), step.result()
-        code_circuit, s21_circuit = circuit.result()
+        trip_ain = trip.result()
+        per_db = step.result() if step else None
+        found = whole.result() if whole else None
     fit = model.Fit(corner=corner, dac_current=dac, core_current=current, core_s21_db=s21,
                     core_nf_db=noise, trip_ain_mv=trip_ain, a_rf=fixture_param("a_rf"),
                     det_mv_per_db=per_db)
-    fit.save(folder / "fit.json")
+    return fit, found
 
-    code_model = fit.code()
-    model_codes = np.array([fit.s21_db(c) for c in range(model.CODES)])
-    print(f"bias current by code 0..31 (uA): " + " ".join(f"{i * 1e6:.2f}" for i in dac))
-    print(f"model S21 by code 0..31 (dB): " + " ".join(f"{g:.3f}" for g in model_codes))
-    print(f"circuit S21 by code 0..31 (dB): " + " ".join(f"{g:.3f}" for g in s21_circuit))
-    print(f"code = {code_model}")
-    print(f"code_circuit = {code_circuit}")
+
+def model_figures(fit):
+    """The model's own figures, printed; returns the model's S21 by code."""
+    code = fit.code()
+    gains = np.array([fit.s21_db(c) for c in range(model.CODES)])
+    best = int(np.argmin(np.abs(gains - TARGET_DB)))
+    print(f"model S21 by code 0..31 (dB): " + " ".join(f"{g:.3f}" for g in gains))
+    print(f"code = {code}")
+    print(f"best_code = {best}")
+    print(f"code_error_lsb = {abs(code - best)}")
+    print(f"s21_cal_db = {fit.s21_db(code):.4f}")
     print(f"trip_db = {fit.trip_db:.4f}")
+    return gains
+
+
+def signoff_env():
+    try:
+        return (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"]),
+                os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise MeasureError(f"run this under signoff: {error}") from error
+
+
+def main(argv):
+    header, netlist, folder, corner, vdd = signoff_env()
+    if argv[1:] == ["--blocks"]:
+        fit, _ = fit_blocks(header, netlist, folder, corner, vdd)
+        model_figures(fit)
+        return 0
+    if argv[1:]:
+        raise MeasureError(f"usage: python -m alfselfcal.modelbench [--blocks], not {' '.join(argv[1:])}")
+
+    fit, (code_circuit, s21_circuit) = fit_blocks(header, netlist, folder, corner, vdd, circuit=True)
+    fit.save(folder / "fit.json")
+    code_model = fit.code()
+    print(f"bias current by code 0..31 (uA): " + " ".join(f"{i * 1e6:.2f}" for i in fit.dac_current))
+    model_figures(fit)
+    print(f"circuit S21 by code 0..31 (dB): " + " ".join(f"{g:.3f}" for g in s21_circuit))
+    print(f"code_circuit = {code_circuit}")
     print(f"nf_cal_db = {fit.nf_db(code_model):.4f}")
-    print(f"s21_cal_db = {fit.s21_db(code_model):.4f}")
     print(f"s21_circuit_db = {s21_circuit[code_circuit]:.4f}")
-    print(f"s21_code_error_max_db = {np.max(np.abs(model_codes - s21_circuit)):.4f}")
+    gains = np.array([fit.s21_db(c) for c in range(model.CODES)])
+    print(f"s21_code_error_max_db = {np.max(np.abs(gains - s21_circuit)):.4f}")
     print(f"s21_gap_db = {abs(fit.s21_db(code_model) - s21_circuit[code_circuit]):.4f}")
     print(f"detector_step_mv = {fit.detector_step_mv(code_model):.4f}")
     return 0
@@ -207,7 +234,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (MeasureError, kit.SpiceError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

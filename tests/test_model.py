@@ -94,3 +94,26 @@ def test_expand_leaves_out_listed_cells(tmp_path):
     finally:
         modelbench.ROOT = model.ROOT
     assert ".param keep=1" in lines and not any(line.startswith(".subckt") for line in lines)
+
+
+def test_model_figures_without_the_step(capsys):
+    # the model's block runs alone leave k_det out: the code needs no offset, the step fails
+    fit = log_fit()
+    fit.det_mv_per_db = None
+    assert fit.code() == 15
+    with pytest.raises(TypeError):
+        fit.detector_step_mv(15)
+    gains = modelbench.model_figures(fit)
+    printed = capsys.readouterr().out
+    best = min(range(32), key=lambda c: abs(gains[c] - 13.0))
+    assert f"code = 15\n" in printed and f"best_code = {best}\n" in printed
+    assert f"code_error_lsb = {abs(15 - best)}\n" in printed
+    assert modelbench.printed(printed, "trip_db") == pytest.approx(11.87, abs=1e-4)
+
+
+def test_model_bench_refuses_unknown_arguments(monkeypatch):
+    for name, value in [("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", "/tmp"),
+                        ("SIGNOFF_CORNER", "typical"), ("SIGNOFF_VDD", "1.2")]:
+        monkeypatch.setenv(name, value)
+    with pytest.raises(modelbench.MeasureError):
+        modelbench.main(["modelbench", "--block"])

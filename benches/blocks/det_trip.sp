@@ -6,10 +6,17 @@
 * Threshold vthr - vdb = dthr, derived once at typical by det_thr (R9), one value at every
 * temperature; vbn/vbp PTAT (10 uA x T/300.15 K) as at the top.
 * The tone comes from 2*a through 50 ohm into in, with 50 ohm to vss (the port's load).
-* Bisection on the tone's level over -3..+3 dB around a_src (81.52 mV: 80.0 mV at in), 14
-* steps; each step a 100 ns transient, q read after the strobes at 25 and 75 ns; q = 1
-* (above threshold) -> the trip is below the step's level. Prints trip_ain_mv (amplitude at
-* in at the trip, from a 40 ns run with the latch held) and trip_db = 20*log10(trip_ain_mv/80.02).
+* Bisection on the tone's level over -3..+3 dB around a_src (81.52 mV: 80.0 mV at in), 10
+* steps; q = 1 (above threshold) -> the trip is below the step's level. Resolution: the last
+* interval is 6 dB/2^10 = 5.9 mdB and the trip is its midpoint, within 2.9 mdB of where 14
+* steps (0.37 mdB) would put it, since the first ten decisions are the same. Each step is a
+* 91 ns transient from the operating point with no tone: strobes at 25 ns and 75 ns, as the
+* circuit's decisions after the first carry the kickback of a strobe 50 ns before (single
+* strobes at 30 or 45 ns read the trip 0.04-0.19 dB higher over the five corners:
+* runs/r12-ci-time.md); q is read 16 ns after the second strobe, beyond the 15 ns that the
+* latch may take for one LSB at slow_hot, and a step whose q is still undecided fails the run.
+* Prints trip_ain_mv (amplitude at in at the trip, from a 40 ns run with the latch held) and
+* trip_db = 20*log10(trip_ain_mv/80.02).
 .param vdb=0.25 dthr=-0.032675 a_src=0.08152
 Vsup vdd 0 {vdd}
 Bin vdd nbias I = 10u*(temper+273.15)/300.15
@@ -36,12 +43,12 @@ Xbq qbuf q vdd 0 sg13g2_buf_1
 set lo = -3000
 set hi = 3000
 set bad = 0
-repeat 14
+repeat 10
   let m = ($lo + $hi)/2
   set mid = "$&m"
   let a2 = 2*asrc*10^(m/20000)
   alter @vrf[sin] = [ 0 $&a2 2.14e9 ]
-  tran 1p 100n 0 10p
+  tran 1p 91n 0 10p
   let qe = v(q)[length(v(q)) - 1]
   let ve = v(vdd)[length(v(vdd)) - 1]
   set vddv = "$&ve"
@@ -57,7 +64,7 @@ repeat 14
   destroy all
 end
 if $bad = 1
-  echo "latch output undecided in a search step"
+  echo "Error: the latch output was undecided 16 ns after the strobe in a search step"
 end
 let m = ($lo + $hi)/2
 let a2 = 2*asrc*10^(m/20000)
