@@ -5,7 +5,8 @@
 * The chain as det_thr drives it: 80 mV of 2.14 GHz at in (2*a_src through 50 ohm into the
 * port's 50 ohm), the threshold dthr, the latch held in reset. One 60 ns transient from the
 * operating point; det - ref and det averaged over the last ten periods. meth 1 is gear,
-* 0 trapezoidal; hmax is both the print and the largest step.
+* 0 trapezoidal; hmax is both the print and the largest step. dthr is the threshold that the
+* study was run at (runs/blocks/det_conv_*.txt), a trial value of the centring.
 .param vdb=0.25 dthr=-0.033875 a_src=0.08152
 .param meth=1 rtol=1e-3 ctol=1e-14 hmax=10p
 Vsup vdd 0 {vdd}
