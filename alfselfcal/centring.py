@@ -121,14 +121,14 @@ def main(argv=None):
               "| corner | move per code (mV) | offset sigma (mV, samples) | 3 sigma (codes) |", "|---|---|---|---|"]
     for c in CORNERS:
         lines.append(f"| {c} | {steps[c]:.3f} | {sigmas[c]:.3f} ({counts[c]}) | {SPREAD * sigmas[c] / steps[c]:.2f} |")
-    lines += ["", "Each threshold's largest tail (|offset| + 3 sigma, codes) and the smallest |margin| of any "
-              "decision at the five corners:", "",
-              "| vthr - vdb (mV) | largest tail (codes, corner) | smallest margin (mV, corner) |", "|---|---|---|"]
+    lines += ["", "Each threshold's largest tail (|offset| + 3 sigma, codes) and the code errors (code less the "
+              "sweep's best) at " + ", ".join(CORNERS) + ":", "",
+              "| vthr - vdb (mV) | largest tail (codes, corner) | code errors |", "|---|---|---|"]
     for vthr in args.vthr:
         tails = {c: abs(runs[c, vthr][1] - runs[c, vthr][2] - 0.5) + SPREAD * sigmas[c] / steps[c] for c in CORNERS}
-        margins = {c: min(abs(m) for _, m, _ in runs[c, vthr][0]["decisions"]) for c in CORNERS}
-        worst, closest = max(tails, key=tails.get), min(margins, key=margins.get)
-        lines.append(f"| {vthr * 1e3:.3f} | {tails[worst]:.2f} ({worst}) | {margins[closest]:.3f} ({closest}) |")
+        worst = max(tails, key=tails.get)
+        errors = ", ".join(f"{runs[c, vthr][0]['code'] - runs[c, vthr][0]['best']:+d}" for c in CORNERS)
+        lines.append(f"| {vthr * 1e3:.3f} | {tails[worst]:.2f} ({worst}) | {errors} |")
     lines += ["", f"By the same law, the least largest tail, {tail:.2f} codes, comes with the threshold at "
               f"{(last - shift * 1e-3) * 1e3:.3f} mV ({-shift:+.3f} mV from {last * 1e3:.3f} mV)."]
     Path(args.record).parent.mkdir(parents=True, exist_ok=True)

@@ -69,15 +69,20 @@ def option_line(setting, seed_line):
 
 # ---- composing and running
 
-def compose(corner, build):
-    """`signoff sim` composes the cal bench at a corner: (run deck text, its folder)."""
-    out = build / "composed" / corner
-    folder = out / "spec" / "cal" / corner
-    if not (folder / "run.sp").is_file():
+def compose(corner, build, vthr=None):
+    """`signoff sim` composes (and runs) the cal bench at a corner, at the fixture's threshold or
+    at vthr (--at vthr_off): (run deck text, its folder)."""
+    out = build / "composed" / (corner if vthr is None else f"{corner}_{vthr * 1e3:.3f}mV")
+    at = [] if vthr is None else ["--at", f"vthr_off={vthr}"]
+    folders = sorted((out / "spec" / "cal").glob(f"{corner}*"))
+    if not folders:
         subprocess.run(["signoff", "sim", "signoff/alfselfcal.toml", "cal", "--corner", corner,
-                        "--samples", "0", "--out", str(out)], cwd=ROOT, check=True,
+                        "--samples", "0", "--out", str(out), *at], cwd=ROOT, check=True,
                        stdout=subprocess.DEVNULL)
-    return (folder / "run.sp").read_text(), folder
+        folders = sorted((out / "spec" / "cal").glob(f"{corner}*"))
+    if len(folders) != 1 or not (folders[0] / "run.sp").is_file():
+        raise MeasureError(f"{out}: no single composed cal run at {corner}")
+    return (folders[0] / "run.sp").read_text(), folders[0]
 
 
 def variant(deck, setting):
@@ -96,6 +101,8 @@ def variant(deck, setting):
 
 def run(job):
     corner, name, deck, source, folder, reuse = job
+    if folder == source:
+        return corner, name, float("nan")
     folder.mkdir(parents=True, exist_ok=True)
     done = folder / "finished"
     if reuse and done.is_file() and (folder / "run.sp").is_file() and (folder / "run.sp").read_text() == deck:
@@ -163,14 +170,18 @@ def record(results, args, command):
              "the deck's .option line and the calibration transient's largest step replaced. A decision "
              "reads code:margin, the code under trial and det - ref in mV with the detector's sign "
              "(positive: above the threshold, the bit is cleared), averaged over five periods of the tone "
-             "before the strobe.", "",
+             "before the strobe. The sign-off setting's run is the one that `signoff sim` made to compose the "
+             "deck, so its wall time is not the ngspice run's alone.", "",
              "| corner | setting | code | sweep's best | S21 at the code (dB) | decisions | time points | wall (s) |",
              "|---|---|---|---|---|---|---|---|"]
     for (corner, name), (found, seconds) in results.items():
         decided = " ".join(f"{c}:{m:+.3f}" for c, m, _ in found["decisions"])
+        wall = "(composing run)" if math.isnan(seconds) else f"{seconds:.0f}"
         lines.append(f"| {corner} | {name} | {found['code']} | {found['best']} | {found['s21']:.3f} | "
-                     f"{decided} | {found['points']} | {seconds:.0f} |")
-    lines += ["", "Reset is released at t_rel = %.0f ns (benches/fixture.sp)." % (t_rel * 1e9)]
+                     f"{decided} | {found['points']} | {wall} |")
+    threshold = args.vthr if args.vthr is not None else fixture_value("vthr_off")
+    lines += ["", f"Reset is released at t_rel = {t_rel * 1e9:.0f} ns and the threshold vthr - vdb is "
+              f"{threshold * 1e3:.3f} mV" + (" (the fixture's)." if args.vthr is None else " (--vthr, not the fixture's).")]
     Path(args.record).write_text("\n".join(lines) + "\n")
 
 
@@ -184,6 +195,7 @@ def main(argv=None):
     parser.add_argument("--build", default="build/convergence")
     parser.add_argument("--record", default="build/convergence/record.md")
     parser.add_argument("--reuse", action="store_true", help="read finished runs of the same deck")
+    parser.add_argument("--vthr", type=float, help="vthr - vdb (V) in place of the fixture's, for every run")
     args = parser.parse_args(argv)
     build = (ROOT / args.build).resolve()
     t_rel = fixture_value("t_rel")
@@ -191,14 +203,21 @@ def main(argv=None):
     wanted = [(corner, name) for corner in (args.corner or CORNERS) for name in ("sign-off", "reference")]
     if args.study:
         wanted += [(corner, name) for corner in STUDY_CORNERS for name in SETTINGS if (corner, name) not in wanted]
-    jobs = []
-    for corner, name in wanted:
-        deck, source = compose(corner, build)
-        setting = SETTINGS[name] or sign_off_setting()
-        slug = re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
-        jobs.append((corner, name, variant(deck, setting), source, build / corner / slug, args.reuse))
+    corners = sorted({corner for corner, _ in wanted}, key=CORNERS.index)
     seconds = {}
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:
+        # the composing run is the sign-off setting's own run: it is read, not run again
+        composed = dict(zip(corners, pool.map(lambda corner: compose(corner, build, args.vthr), corners)))
+        jobs = []
+        for corner, name in wanted:
+            deck, source = composed[corner]
+            if name == "sign-off":
+                jobs.append((corner, name, deck, source, source, True))
+                continue
+            setting = SETTINGS[name]
+            slug = re.sub(r"[^a-z0-9]+", "_", name.lower()).strip("_")
+            where = build / (corner if args.vthr is None else f"{corner}_{args.vthr * 1e3:.3f}mV") / slug
+            jobs.append((corner, name, variant(deck, setting), source, where, args.reuse))
         for corner, name, wall in pool.map(run, jobs):
             seconds[corner, name] = wall
             print(f"{corner} {name}: {wall:.0f} s", flush=True)

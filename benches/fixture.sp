@@ -28,9 +28,10 @@
 * value at every corner. det_thr (review R9) puts the trip at S21 = 13.065 dB (13 dB and half a
 * gain step at -25 dBm into 50 ohm) with -32.631 mV at typical. The slow corners trip lower
 * (d6_trip_corners), so the value is centred over the five corners' calibrations instead:
-* 1.244 mV lower, where the largest code offset plus three sigma of the chain's offset is least
-* (runs/threshold-centring.md). It is negative because a PMOS follower's det falls as the
-* amplitude rises (ip/peak_det.sp).
+* 0.894 mV lower, within 0.2 codes of the least largest code offset plus three sigma of the
+* chain's offset, where the gear 2 ps reference chooses the same codes as the sign-off's setting
+* (runs/threshold-centring.md, runs/convergence.md). It is negative because a PMOS follower's
+* det falls as the amplitude rises (ip/peak_det.sp).
 .param vdb=0.25 vthr_off=-0.033525
 .param vthr={vdb+vthr_off}
 

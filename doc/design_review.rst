@@ -9,9 +9,9 @@ alfselfcal design review
 1. Scope
 ========
 
-The plan was reviewed three times by reviewers who had no part in it: before any circuit
-existed (R1 to R12), on a second reading of the plan (S1, S2), on the first cut (D1 to D9)
-and on the revised plan (P1 to P5). Each finding is listed below with its failing case, its
+The plan was reviewed by reviewers who had no part in it: before any circuit existed (R1 to
+R12), on a second reading of the plan (S1, S2), on the first cut (D1 to D9), on the revised
+plan (P1 to P5) and on the signed-off circuit (E1 to E10). Each finding is listed below with its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. "Sign-off"
 means that the bench runs in ``signoff run`` at every corner in CI; a recorded run names its
 command in its record under runs/. Status is as of the latest recorded run.
@@ -43,12 +43,13 @@ The table holds every finding in the order in which it was raised.
    * - R2
      - A release soon after t = 0 decides bit 4 on an unsettled bias.
      - Serious
-     - rst_n is held low with supply and tone up: 110 ns, the first release 2.5 ns before a
-       rising clock edge after det - ref has settled within 20 uV at the slowest corner
-       (89.5 ns, fast_cold; 210 ns before that record).
+     - rst_n is held low with supply and tone up for 60 ns: the first decision, 77.5 ns after
+       the release on the reset code, comes after det - ref has settled within 20 uV at the
+       slowest corner (89.5 ns, fast_cold), and the release lies 2.5 ns before a rising clock
+       edge (210 ns before that record).
      - runs/r2-release-phase.md (release at two clock phases, same code, no decision error);
-       benches/runs/settle_reset.sp at the five corners and the 620 ns benches against the
-       shortened ones (runs/r12-ci-time.md).
+       benches/runs/settle_reset.sp at the five corners, the 620 ns benches against the
+       shortened ones, and releases at 60 and 110 ns against each other (runs/r12-ci-time.md).
      - Covered
    * - R3
      - A detector on the drain sees each code step's DC move and a drain-to-port ratio that
@@ -234,6 +235,33 @@ The table holds every finding in the order in which it was raised.
      - One calibration transient at typical: schematic 162.6 s, Magic's netlist 343.7 s,
        merged 168.9 s (core); DAC merged 2:46 against schematic 2:41.
      - Fixed
+   * - E1
+     - The calibrated code moves with the transient's step: 12, 12, 10, 10 at typical and 18,
+       17, 16, 16 at slow_cold at 10, 5, 3 and 2 ps (gear, reltol 1e-3).
+     - Serious
+     - The cause is the Newton tolerance at the detector's hold node (0.3-1.6 mV off at reltol
+       1e-3) and gear's damping of the core's tanks. The calibrating benches and the block
+       runs integrate trapezoidally at reltol 1e-5, chgtol 1e-10 and a 10 ps largest step; the
+       threshold is derived there (-32.631 mV) and centred over the five corners (-33.525 mV);
+       vss is tied to ground, whose 0 V source stopped trapezoidal runs.
+     - runs/convergence.md, runs/convergence-runs.md (the five corners' codes equal a gear 2 ps
+       reference's; margins 0.04-0.11 mV apart), runs/threshold-centring.md; sign-off cal_code.
+     - Fixed
+   * - E2
+     - The signed-off netlist carries no resistance: the core extracted with it reads NF 0.41 dB
+       and S21 about 0.5 dB worse.
+     - Serious
+     - Stacks and straps in the layout, lna_core signed off with resistance.
+     - None yet.
+     - Open (next issue)
+   * - E3
+     - Stability is judged on an ideal ground: with 0.2 nH of return K is 1.08 at 10 GHz and
+       falling.
+     - Serious
+     - The package's ground return in every bench's fixture, the core re-sized with it, K to
+       20 GHz as a project row.
+     - runs/ground-return.md (the finding's own run).
+     - Open (next issue)
    * - E4
      - The model's 5000 draws a corner put 12 beyond 6 LSB at slow_hot and one at fast_hot,
        where no transistor sample runs; the model's offset term came from 10 offset-bench
@@ -249,3 +277,49 @@ The table holds every finding in the order in which it was raised.
        (runs/mismatch-slow-hot.md); tests/test_model_records.py.
      - Open: neither record has been made at the converged setting yet; fast_hot has no
        transistor samples
+   * - E5
+     - The DAC's vdd spine and its vb and dump cuts exceed electromigration ratings.
+     - Serious
+     - Widths and cut arrays, and an own current-density figure in the layout rules.
+     - None yet.
+     - Open (next issue)
+   * - E6
+     - The replica diode's fingers are not drawn like M1's (no dummies, 2.3 um active).
+     - Moderate
+     - Dummies at M1's pitch and orientation.
+     - None yet.
+     - Open (next issue)
+   * - E7
+     - M1 written as one 84-finger device carries 79 fF less gate capacitance than finger by
+       finger: S11 at fast_hot -10.05 dB in one view, -7.19 dB in the other.
+     - Serious
+     - Centre the match so that both views hold -8 dB at every corner.
+     - None yet.
+     - Open (next issue)
+   * - E8
+     - Small repairs: decoupling MIMs above the kit's largest; the sizer's model of the drawn
+       core with 72 M2 fingers where 120 are drawn; a pending row that blamed the tool for
+       ``signoff sim --corner`` doing what its help says.
+     - Moderate
+     - The pending row tool_sim_corner_rows is removed. The MIMs and the sizer's model: not
+       yet.
+     - signoff/pending.
+     - Tool row fixed; the rest open (next issue)
+   * - E9
+     - The DAC's DNL row is judged on the nominal extracted DAC only.
+     - Moderate
+     - Mismatch samples on the drawn DAC's row.
+     - None yet.
+     - Open (next issue)
+   * - E10
+     - CI took 4805 s on an 8-core machine (spec 2829 s, the model fault's five corners one
+       after another), against the 30-minute aim; a 2-core CI machine would not finish.
+     - Serious
+     - Reset released at 60 ns (the first decision after the settling record), transients
+       ended once done and the power window allow, only the posts' vectors saved, the trip
+       search cut to 10 steps of 91 ns; the model fault (a replica bleed miscounted) fails a
+       row of the model's short bench (model_blocks), and top_preamp_swap fails
+       function_typical at one corner.
+     - runs/r12-ci-time.md (settling, the shortened benches against the long ones, each
+       fault's time, the clean-clone CI run).
+     - FILLED_AT_CI

@@ -284,3 +284,35 @@ each block. Runs named here are recorded under runs/.
     Delta-weighted run kept 0.934. An output series resistor meets the sizer's typical-only
     target but reads 0.907 at best-case passives. Fix: an input shunt of 2 kohm meets it at
     all nine points at 0.13-0.17 dB of NF; not adopted (signoff/pending sizer_delta_target).
+
+## Convergence, threshold and CI time (review E1, E10)
+
+65. **The calibrated code moved with the transient's step.** At reltol 1e-3 each time point is
+    accepted within 1e-3 of the hold node's 0.6 V, and the detector's hold node integrates the
+    leftover: det - ref lay 0.3 to 1.6 mV from the converged level, moving with step and method;
+    gear at 10 ps also damped the core's tanks by 0.08 dB. Fix: trapezoidal at reltol 1e-5 and a
+    10 ps largest step, the threshold derived there (runs/convergence.md).
+66. **reltol 1e-5 halved the step.** The charge-based step control scales with reltol, and
+    ngspice sets trtol to 1 in a deck with XSPICE devices: 84 084 time points at 10 ps instead of
+    41 641. Fix: chgtol 1e-10, which lifts that control's floor so that the 10 ps largest step
+    rules; the detector's level moved by 0.004 mV.
+67. **Trapezoidal runs stopped on 'timestep too small' at a strobe.** Always on the branch of the
+    bench's 0 V source from vss to ground, which carried the sum of every ground current; a
+    slow_cold run stopped at its last strobe, and one at 8 ps at 87.5 ns. itl4 50 did not help.
+    Fix: vss tied to ground in the fixture (the ground-return record's inductor stays as it was).
+68. **The trapezoidal rule's damping coefficient moved the calibration.** xmu 0.49 moved every
+    decision margin at slow_cold by -0.28 mV and xmu 0.45 by about -1.1 mV (code 22 for 19): a
+    little backward Euler damps the core's tanks as gear does. Not adopted.
+69. **At -33.875 mV the typical code differed from the reference's.** The decision at code 14
+    read -0.14 mV (kept) at the sign-off setting and -0.06 mV (cleared) in the gear 2 ps
+    reference: the latch's own boundary lies between, about 0.1 mV below zero. Fix: the threshold
+    at -33.525 mV, within 0.2 codes of the least tail, where the five corners' codes agree with
+    the reference (runs/threshold-centring.md, runs/convergence-trial-threshold.md).
+70. **The iip3 bench's second transient saw the release.** With reset released at 110 ns inside
+    the two-tone run, a buffer's edge fell in the window and moved IIP3 by 0.015 dB. Fix: rst_n
+    held low in that transient.
+71. **A trip search with one strobe a step read the trip 0.04-0.19 dB high.** The circuit's
+    decisions after the first carry the kickback of the strobe 50 ns before. The shortened
+    search keeps two strobes a step (runs/r12-ci-time.md).
+72. **The power window could leave the run unnoticed.** The post shortened the window to the
+    run's end when a transient stopped early. Fix: it fails instead.

@@ -275,3 +275,27 @@ above, the calibrating benches take 21-33 % less each (the transient alone 24.5 
 model bench's trip search 34-43 % less (and the model bench's wall, set by its whole-circuit run,
 24 % less at typical), and the spec group gains the five model_blocks runs (about 85 s each, two
 ngspice at once).
+
+## Release at 60 ns (2026-12-25)
+
+The code stays 16 from t = 0 until the first decision, 77.5 ns after the release, so the first
+decision is what needs a settled detector, not the release. With the release at 60 ns that
+decision comes at 137.5 ns, 48 ns after the slowest corner's 89.5 ns (fast_cold, 10 uV from its
+final value by 127.5 ns), and the release still lies 2.5 ns before a rising edge. The fixture now
+holds reset until t_rel = 60 ns; the cal bench ends at 415 ns, sparam, noise and iip3's first
+transient at 370 ns. The cal bench at the three corners where det - ref settles slowest or the
+code lies farthest from the best, at the fixture's 60 ns and with `--at t_rel=1.1e-7`
+(`signoff sim signoff/alfselfcal.toml cal --corner C --samples 0 [--at t_rel=1.1e-7] --out
+/tmp/trel/...`, commit 2cd835d's benches with its threshold and integration setting):
+
+| corner | figure | t_rel 110 ns | t_rel 60 ns |
+|---|---|---|---|
+| typical | code, sweep's best; done after release | 13, 12; 303.14 ns | 13, 12; 303.14 ns |
+| | margins at the five strobes (mV) | +0.8732, -3.1586, -1.0551, +0.2099, -0.2633 | +0.8722, -3.1590, -1.0552, +0.2098, -0.2633 |
+| slow_cold | code, sweep's best; done after release | 19, 22; 303.25 ns | 19, 22; 303.25 ns |
+| | margins (mV) | -2.5466, +2.0022, +0.4628, -0.7698, -0.3433 | -2.5499, +2.0007, +0.4622, -0.7700, -0.3434 |
+| fast_cold | code, sweep's best; done after release | 12, 12; 303.08 ns | 12, 12; 303.08 ns |
+| | margins (mV) | +2.2779, -2.5721, -0.0193, +1.4639, +0.8891 | +2.2722, -2.5744, -0.0202, +1.4635, +0.8889 |
+
+S21 at the code, power and gain step agree to the printed digits (13.122 dB, 6.9581 mW, 0.1439 dB
+at typical). The largest change of a margin is 5.7 uV, fast_cold's first decision.
