@@ -10,7 +10,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 MERGED   := $(DRAWN:%=build/extracted/%.merged.spice)
 
 .PHONY: all venv rtl size bench calibrate model model-offsets model-mismatch model-tone model-linearity datasheet layout extracted crossings \
-        mismatch-slow mismatch-slow-hot iip3-sweep \
+        mismatch-slow mismatch-slow-hot iip3-sweep convergence threshold-centring \
         test pytest signoff
 all: venv rtl layout extracted
 
@@ -127,6 +127,17 @@ crossings: venv rtl layout extracted
 
 mismatch-slow: venv rtl layout extracted
 	$(call cal-samples,slow_cold,build/mismatch-slow)
+
+# About 50 minutes on 3 cores: the cal bench at the sign-off's integration setting against gear at
+# 2 ps at the five corners, and eight more settings at typical and slow_cold (runs/convergence-runs.md)
+convergence: venv rtl layout extracted
+	$(PYTHON) -m alfselfcal.convergence --study --workers 3 --record runs/convergence-runs.md
+
+# About 15 minutes on 3 cores: the cal bench at the five corners at the two trial thresholds and the
+# fixture's, against the offset runs of model-offsets (runs/threshold-centring.md)
+threshold-centring: venv rtl layout extracted $(if $(OFFSETS),,model-offsets)
+	$(PYTHON) -m alfselfcal.centring --vthr -0.032675 --vthr -0.033875 --vthr -0.033525 \
+	  --offsets $(OFFSET_RUNS) --workers 3 --record runs/threshold-centring.md
 
 iip3-sweep: venv rtl
 	$(PYTHON) -m alfselfcal.iip3sweep --corner $(CORNER)
