@@ -146,8 +146,13 @@ iip3-sweep: venv rtl
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# The three configurations side by side: the drawn cells' runs are short and overlap the whole
+# IP's, whose planted faults run one at a time. Each run's output is printed whole when it ends.
 signoff: venv rtl layout extracted
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@$(MAKE) --no-print-directory -j 3 -O $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
 test: pytest signoff
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -10,8 +10,9 @@ circuit's calibration on transistors in the same run.
 The DAC's run comes first (the core's bias range follows from it); then the whole circuit,
 the two detector runs and the core run side by side, at most three single-threaded ngspice at
 once, so a corner takes about as long as the whole circuit's calibration alone. With --blocks
-only the DAC, the core and the detector chain's trip run (no whole circuit, no step per dB),
-and the model's own figures are printed: its calibrated code, the code whose model S21 is
+only the DAC, the core and the detector chain's trip run (no whole circuit, no step per dB;
+a coarser trip search, 94 mdB against the model bench's 5.9 mdB), and the model's own figures
+are printed: its calibrated code, the code whose model S21 is
 closest to 13 dB, their distance, its calibrated S21 and its trip.
 
 Run by signoff as a command bench (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR set), once
@@ -37,6 +38,8 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CORE_POINTS = 9
 STEP_DB = 0.13               # det_step's tone step for one code
+TRIP_STEPS = 10              # the trip's bisection: 5.9 mdB for the model bench's gap row
+SHORT_TRIP_STEPS = 6         # 94 mdB for the short bench's code row (a code is 0.12-0.19 dB)
 TARGET_DB = post.TARGET_DB   # the specification's gain, band centre
 
 
@@ -132,10 +135,10 @@ def run_core(header, netlist, folder, low, high):
     return current, s21, noise
 
 
-def run_trip(header, netlist, folder):
-    """Trip amplitude at the antenna (mV), by a latch-decided bisection."""
-    dthr = ("dthr", fixture_param("vthr_off"))
-    trip = kit.run(compose(BENCHES / "blocks/det_trip.sp", header, netlist, [dthr]),
+def run_trip(header, netlist, folder, steps=10):
+    """Trip amplitude at the antenna (mV), by a latch-decided bisection of steps steps."""
+    params = [("dthr", fixture_param("vthr_off")), ("nsteps", steps)]
+    trip = kit.run(compose(BENCHES / "blocks/det_trip.sp", header, netlist, params),
                    Path(folder) / "trip", minutes=20)
     return printed(trip, "trip_ain_mv")
 
@@ -172,7 +175,7 @@ def fit_blocks(header, netlist, folder, corner, vdd, circuit=False):
     low, high = 0.85 * min(dac) / dac[16], 1.15 * max(dac) / dac[16]
     with ThreadPoolExecutor(max_workers=3) as pool:
         whole = pool.submit(run_circuit, header, netlist, folder / "circuit", vdd) if circuit else None
-        trip = pool.submit(run_trip, header, netlist, folder / "det")
+        trip = pool.submit(run_trip, header, netlist, folder / "det", TRIP_STEPS if circuit else SHORT_TRIP_STEPS)
         step = pool.submit(run_step, header, netlist, folder / "det") if circuit else None
         core = pool.submit(run_core, header, netlist, folder / "core", low, high)
         current, s21, noise = core.result()

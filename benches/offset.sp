@@ -11,7 +11,8 @@
 * 10 uA x T/300.15 K. vdb = 0.25 V and vthr through 1 kohm each. The latch's clock is a
 * 20 MHz pulse (0.5 ns edges) from 50 ohm through a kit buffer, as at the top.
 *
-* Search: bisection on vthr - vdb over -100..+20 mV, 15 steps (3.7 uV). Each step alters the
+* Search: bisection on vthr - vdb over -100..+20 mV, 12 steps (29 uV, 0.04 of the offset row's
+* 0.7 mV; 15 steps of 3.7 uV until 2026-12-25). Each step alters the
 * vthr source (no re-parse: the mismatch draw is kept), runs a 100 ns transient from its
 * operating point with clk high (latch in reset) and reads q after the strobes at 25 and
 * 75 ns. q = 1 (ref > det: with no RF the replica is above the detector) -> the trip point
@@ -58,7 +59,7 @@ Xbq qbuf q vdd 0 sg13g2_buf_1
 set lo = -100000
 set hi = 20000
 set bad = 0
-repeat 15
+repeat 12
   let m = ($lo + $hi)/2
   set mid = "$&m"
   let vt = 0.25 + m*1e-6

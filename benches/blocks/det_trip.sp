@@ -6,10 +6,11 @@
 * Threshold vthr - vdb = dthr, the fixture's value (det_thr's, centred over the corners), one
 * value at every temperature; vbn/vbp PTAT (10 uA x T/300.15 K) as at the top.
 * The tone comes from 2*a through 50 ohm into in, with 50 ohm to vss (the port's load).
-* Bisection on the tone's level over -3..+3 dB around a_src (81.52 mV: 80.0 mV at in), 10
+* Bisection on the tone's level over -3..+3 dB around a_src (81.52 mV: 80.0 mV at in), nsteps
 * steps; q = 1 (above threshold) -> the trip is below the step's level. Resolution: the last
-* interval is 6 dB/2^10 = 5.9 mdB and the trip is its midpoint, within 2.9 mdB of where 14
-* steps (0.37 mdB) would put it, since the first ten decisions are the same. Each step is a
+* interval is 6 dB/2^nsteps and the trip is its midpoint: 10 steps (the model bench) keep
+* 5.9 mdB, within 2.9 mdB of where 14 steps (0.37 mdB) would put it, since the first ten
+* decisions are the same; 6 steps (the model's short bench) keep 94 mdB. Each step is a
 * 91 ns transient from the operating point with no tone: strobes at 25 ns and 75 ns, as the
 * circuit's decisions after the first carry the kickback of a strobe 50 ns before (single
 * strobes at 30 or 45 ns read the trip 0.04-0.19 dB higher over the five corners:
@@ -17,7 +18,7 @@
 * latch may take for one LSB at slow_hot, and a step whose q is still undecided fails the run.
 * Prints trip_ain_mv (amplitude at in at the trip, from a 40 ns run with the latch held) and
 * trip_db = 20*log10(trip_ain_mv/80.02).
-.param vdb=0.25 dthr=-0.033525 a_src=0.08152
+.param vdb=0.25 dthr=-0.033525 a_src=0.08152 nsteps=10
 Vsup vdd 0 {vdd}
 Bin vdd nbias I = 10u*(temper+273.15)/300.15
 XDn nbias nbias 0 0 sg13_lv_nmos w=4u l=2u ng=1
@@ -37,13 +38,14 @@ Xdet in vdb vthr det ref nbias pbias vdd 0 peak_det
 Xpre ref det outp outn nbias pbias vdd 0 preamp
 Xlat outp outn clk q qb vdd 0 sa_latch
 Xbq qbuf q vdd 0 sg13g2_buf_1
-.csparam asrc={a_src}
+.csparam asrc={a_src} nsteps={nsteps}
 .save v(in) v(det) v(ref) v(q) v(vdd)
 .control
 set lo = -3000
 set hi = 3000
 set bad = 0
-repeat 10
+set steps = "$&nsteps"
+repeat $steps
   let m = ($lo + $hi)/2
   set mid = "$&m"
   let a2 = 2*asrc*10^(m/20000)
