@@ -148,7 +148,9 @@ The Makefile's targets are the user's verbs, listed in the following table.
 | `make mismatch-slow-hot` | after `make model-mismatch`: the cal bench's 10 fixed-seed samples at slow_hot, set against the model's draws there, which take no term from them (runs/mismatch-slow-hot.md; not run yet) |
 | `make model-offsets` | the offset bench's 30 fixed-seed samples at each corner, the model's offset term; `make model-mismatch` runs it unless OFFSETS=DIR names finished runs of it |
 | `make iip3-sweep` | the two-tone level sweep and the one-tone floor (runs/iip3-sweep.md) |
-| `make model CORNER=...` | the model fitted from block runs at one corner, against the whole circuit's calibration in the same run; records the fit in runs/model/ and prints the distance (about 4 minutes; up to four single-threaded ngspice runs at once) |
+| `make model CORNER=...` | the model fitted from block runs at one corner, against the whole circuit's calibration in the same run; records the fit in runs/model/ and prints the distance (about 3 minutes; up to three single-threaded ngspice runs at once) |
+| `make convergence` | the cal bench at the sign-off's integration setting against gear at 2 ps at the five corners, and eight more settings at typical and slow_cold (runs/convergence-runs.md; about 50 minutes on 3 cores) |
+| `make threshold-centring` | the cal bench at the five corners at two trial thresholds and the fixture's, with the offset runs of `make model-offsets` (runs/threshold-centring.md) |
 | `make datasheet` | doc/datasheet.md and its plots from the latest sign-off run (build/signoff/) and runs/ |
 | `make test` | what CI runs |
 
