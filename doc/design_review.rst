@@ -11,8 +11,9 @@ alfselfcal design review
 
 The plan was reviewed by reviewers who had no part in it: before any circuit existed (R1 to
 R12), on a second reading of the plan (S1, S2), on the first cut (D1 to D9), on the revised
-plan (P1 to P5) and on the signed-off circuit (E1 to E10). Each finding is listed below with its failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. "Sign-off"
+plan (P1 to P5) and on the signed-off circuit (E1 to E10). Each finding is listed below with
+its failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. "Sign-off"
 means that the bench runs in ``signoff run`` at every corner in CI; a recorded run names its
 command in its record under runs/. Status is as of the latest recorded run.
 
@@ -147,7 +148,7 @@ The table holds every finding in the order in which it was raised.
        supply network and the drawn core's devices and wiring in its deck.
      - runs/size.md; the cal bench's sweep at every corner (sign-off); ``make
        mismatch-slow`` (10 samples at slow_cold; the sign-off row cal_code_mismatch_slow).
-     - Fixed: sizer spread 2.07 dB at code 10, every corner's best code within 3 to 22; at slow_cold the 10 mismatch samples land 2 to 5 LSB from the best code (runs/mismatch-slow.md), now the project row cal_code_mismatch_slow
+     - Fixed: sizer spread 2.07 dB at code 10, every corner's best code within 3 to 22; at slow_cold the 10 mismatch samples land 2 to 4 LSB from the best code (runs/mismatch-slow.md, renewed 2026-12-25), now the project row cal_code_mismatch_slow
    * - D2
      - 2.14 GHz is 107 periods of the 20 MHz clock: every strobe samples the ripple at one
        phase.
@@ -275,8 +276,11 @@ The table holds every finding in the order in which it was raised.
        samples at slow_hot set against the model's draws there (``make mismatch-slow-hot``).
      - ``make model-mismatch`` (runs/model-mismatch.md) and ``make mismatch-slow-hot``
        (runs/mismatch-slow-hot.md); tests/test_model_records.py.
-     - Open: neither record has been made at the converged setting yet; fast_hot has no
-       transistor samples
+     - Covered: at the converged setting and the centred threshold the draws put 1 of 5000
+       beyond 6 LSB at slow_hot and 2 at fast_hot; the 10 slow_hot transistor samples land 0-1
+       LSB from the best code, the model's mean there 1.18 LSB. The offset runs were made with
+       the offset bench's 15-step search of that commit (12 steps, 29 uV, since). fast_hot has
+       no transistor samples
    * - E5
      - The DAC's vdd spine and its vb and dump cuts exceed electromigration ratings.
      - Serious

@@ -164,7 +164,8 @@ each block. Runs named here are recorded under runs/.
     read 44 - j32 ohm, so the input resonance sits above the band when the passives run fast
     and the devices hot (runs/crossings.md). Every binding row holds there (S11 limit -8 dB).
     Not mended: a larger series input capacitor or more gate inductance would lower the
-    resonance; the case stays listed (signoff/pending crossings_s11_stretch).
+    resonance; the case stays listed (signoff/pending crossings_s11_stretch). Renewed at the
+    converged setting (2026-12-25): -9.662 dB, input 45 - j33 ohm.
 39. **A cascoded preamp input did not fit 1.08 V at slow_hot.** The stack of tail, pair,
     cascode and PMOS load needs 0.82 V of Vdsat, 1.22 V with 100 mV margin each, and the
     resistor load puts the output at 0.648 V: the cascode sat 112 mV into triode
@@ -229,14 +230,17 @@ each block. Runs named here are recorded under runs/.
     (runs/model-mismatch.md). Cause: the trip lands low at the slow corners (design review D6:
     4 LSB at slow_cold and 2 at slow_hot with no mismatch), and the offset adds to it. Not
     mended: centring the one threshold over the corners is the fix, and three recorded
-    attempts at the detector did not close D6 (signoff/pending model_mismatch_tail).
+    attempts at the detector did not close D6 (signoff/pending model_mismatch_tail). Renewed
+    with the converged setting, the centred threshold and 30-sample offsets (2026-12-25): 1
+    draw at slow_hot and 2 at fast_hot, none at the other corners.
 54. **An IIP3 law in bias current alone missed its check runs by 3.6 dB** (slow_hot and
     fast_hot at code 16). IIP3 follows temperature, about 3 dB per 100 K, more than process.
     Fix: a temperature term in the law; the four check runs then lie within 0.72 dB
-    (runs/model-linearity.md).
+    (runs/model-linearity.md; 3.45 and 0.64 dB in its renewal at the converged setting).
 55. **The calibration tone's level sets the calibrated gain one for one.** At +1.5 dB of tone
     power the model calibrates to 10.96 dB at slow_hot and 11.01 dB at slow_cold, below the
-    11.5 dB limit (runs/model-tone.md). Not a circuit change: the tone at rfin must be held
+    11.5 dB limit (runs/model-tone.md; 11.46 and 11.22 dB in its renewal with the centred
+    threshold). Not a circuit change: the tone at rfin must be held
     within about +-1 dB of -25 dBm, which the README and datasheet state.
 
 ## Latch (attempts at review R8's budget)

@@ -6,7 +6,8 @@ corners never combine. They were run once each on 2026-12-25 with ngspice-45 at 
 at 60 ns and the detector threshold at -33.525 mV in benches/fixture.sp, vss on ground),
 extracted lna_core and bias_dac, schematic detector chain (peak_det, preamp, sa_latch) and the
 kit's standard cells. The DAC's own bench ran on the DAC alone, on signoff's Magic extraction
-of build/gds/bias_dac.gds.
+of build/gds/bias_dac.gds. The offset bench of that commit bisected in 15 steps (3.7 uV); it takes
+12 (29 uV) since.
 
 The crossings are defined in the following table.
 
