@@ -30,6 +30,9 @@ if [ -n "${SIGNOFF_HEADER:-}" ]; then header=(--header "$SIGNOFF_HEADER"); fi
 } > "$work/sar_fsm.sdc"
 
 # ---- synthesis to detailed routing
+# The stock flow's steps run one after another: a make above this script (make signoff runs the
+# configurations side by side) must not hand its job slots down to it
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   LOGIC_ROOT="$root" LOGIC_WORK="$work" NUM_CORES="${NUM_CORES:-2}" route > "$work/flow.log" 2>&1 \
   || fail "the flow stopped (see $work/flow.log)"

@@ -320,3 +320,8 @@ each block. Runs named here are recorded under runs/.
     search keeps two strobes a step (runs/r12-ci-time.md).
 72. **The power window could leave the run unnoticed.** The post shortened the window to the
     run's end when a transient stopped early. Fix: it fails instead.
+73. **The stock flow stopped in CI's first run with the configurations side by side.** `make
+    signoff` now runs the three sign-off configurations as `make -j 3` targets, and the flow
+    script's own make inherited the job slots: the stock flow ran its steps in parallel and
+    stopped on a floorplan file not yet made, so logic_route, logic_setup and logic_hold gave no
+    value (clean-clone run of 896c0c9). Fix: flow/run_flow.sh clears MAKEFLAGS before the flow.

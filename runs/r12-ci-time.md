@@ -299,3 +299,16 @@ code lies farthest from the best, at the fixture's 60 ns and with `--at t_rel=1.
 
 S21 at the code, power and gain step agree to the printed digits (13.122 dB, 6.9581 mW, 0.1439 dB
 at typical). The largest change of a margin is 5.7 uV, fast_cold's first decision.
+
+## Clean-clone CI runs of this issue
+
+`d=$(mktemp -d); git clone -q . "$d/p"; (cd "$d/p" && HOME=$(mktemp -d) bash .ci/run)`, 8 cores,
+nothing else running. Group times are signoff's own (its PASS or ERROR line of each check).
+
+| commit | start (UTC) | whole | pytest | spec | faults | verdict |
+|---|---|---|---|---|---|---|
+| 896c0c9 | 2026-12-25 09:20:05 | 1521 s (25.4 min) | 159 passed | 1143 s | 329 s (6 of 6 caught) | SIGNOFF FAIL: logic_route, logic_setup and logic_hold gave no value; lna_core and bias_dac SIGNOFF PASS |
+
+The three configurations ran side by side (`make -j 3 -O`), and the stock flow under the logic
+bench inherited make's job slots and stopped (doc/failures.md 73); flow/run_flow.sh now clears
+MAKEFLAGS. The flow's own run is about 75 s on one core beside the spec group's benches.
