@@ -35,7 +35,7 @@ bench: venv rtl layout extracted
 	$(PYTHON) -m alfselfcal.touchstone build/bench/$(CORNER)/spec/sparam/$(CORNER) \
 	  build/bench/$(CORNER)/alfselfcal_$(CORNER)
 
-# About 3 minutes on one core: one calibration transient, then S21 at all 32 codes.
+# About 2 minutes on one core: one calibration transient, then S21 at all 32 codes.
 calibrate: venv rtl layout extracted
 	signoff sim signoff/alfselfcal.toml cal --corner $(CORNER) --samples 0 --out build/calibrate/$(CORNER)
 	@code=$$(sed -n 's/^code = \([0-9][0-9]*\)$$/\1/p' build/calibrate/$(CORNER)/spec/cal/$(CORNER)/post.log | tail -n 1); \

@@ -326,4 +326,5 @@ The table holds every finding in the order in which it was raised.
        function_typical at one corner.
      - runs/r12-ci-time.md (settling, the shortened benches against the long ones, each
        fault's time, the clean-clone CI run).
-     - FILLED_AT_CI
+     - Met: the clean-clone ``.ci/run`` of 09dec94 took 1618 s (27.0 min) on 8 cores, spec
+       1249 s and faults 321 s, SIGNOFF PASS for all three configurations

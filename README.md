@@ -41,76 +41,83 @@ The drawn cells are shown below (PNG from doc/layout_lna_core.py and doc/layout_
 ## 2. Results
 
 Every figure below comes from the whole `signoff run` of each configuration in `.ci/run` on a
-clean clone with an empty HOME (2026-12-24, commit 26f14f0), unless the row says otherwise.
+clean clone with an empty HOME (2026-12-25, commit 09dec94), unless the row says otherwise.
 lna_core and bias_dac were simulated on their extracted layouts (equal fingers merged), and
 peak_det, preamp and sa_latch on schematic transistors with estimated wire loads. All five
 corners were run (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each
-bench at the code that the circuit chose in its own calibration transient. The model's row
-compares the model, fitted from block runs at each corner, with the whole circuit on
-transistors in the same run. Note that signoff labels every figure of a bench that holds any
-schematic cell "on the schematic". That run (44 minutes on 8 cores, 17 of them the five planted
-faults) ended SIGNOFF PASS for alfselfcal, lna_core and bias_dac; a second clean-clone run of
-9601540, which changed only documents and records, gave the same figures in 49 minutes. The
+bench at the code that the circuit chose in its own calibration transient. The model's rows
+compare the model, fitted from block runs at each corner, with the whole circuit on transistors
+in the same run, or hold the model's own code. Note that signoff labels every figure of a bench
+that holds any schematic cell "on the schematic". That run (27 minutes on 8 cores, 5.4
+of them the six planted faults) ended SIGNOFF PASS for alfselfcal, lna_core and bias_dac. The
 project's own budgets and review runs that stay open are listed in signoff/pending.
+
+The calibrating benches integrate with the trapezoidal rule at reltol 1e-5 and a 10 ps largest
+step. At that setting the chosen codes at the five corners equal those of a gear 2 ps reference,
+and every decision margin lies within 0.11 mV of the reference's (runs/convergence.md). The
+detector threshold is centred over the five corners (runs/threshold-centring.md), so the codes
+land on both sides of the sweep's best.
 
 | row | limit | typical | worst over corners (where) | status |
 |---|---|---|---|---|
-| S21 lowest in band, calibrated | >= 11.5 dB | 12.81 dB | 12.30 dB (slow_cold) | met |
-| S21 highest in band, calibrated | <= 14.5 dB | 13.11 dB | 13.11 dB (typical) | met |
-| S11 worst in band | <= -8 dB | -13.47 dB | -10.05 dB (fast_hot) | met |
-| NF at 2.14 GHz (.noise, source at 290 K) | <= 4.5 dB | 2.61 dB | 3.34 dB (fast_hot) | met |
-| IIP3, two tones of -40 dBm at 2.13/2.15 GHz at the calibrated code, strobe stopped | >= -12 dBm | -3.60 dBm | -5.58 dBm (fast_cold) | met |
+| S21 lowest in band, calibrated | >= 11.5 dB | 12.96 dB | 12.43 dB (slow_cold) | met |
+| S21 highest in band, calibrated | <= 14.5 dB | 13.26 dB | 13.26 dB (typical) | met |
+| S11 worst in band | <= -8 dB | -13.46 dB | -10.05 dB (fast_hot) | met |
+| NF at 2.14 GHz (.noise, source at 290 K) | <= 4.5 dB | 2.60 dB | 3.33 dB (fast_hot) | met |
+| IIP3, two tones of -40 dBm at 2.13/2.15 GHz at the calibrated code, strobe stopped | >= -12 dBm | -4.02 dBm | -5.99 dBm (fast_cold) | met |
 | Rollett K, 0.1-10 GHz, codes 0, 31, calibrated | > 1 | 3.08 | 2.63 (fast_hot) | met |
 | abs(Delta), same | < 1 | 0.933 | 0.937 (fast_cold) | met |
-| calibration time after release | <= 500 ns | 303.1 ns | 303.3 ns (slow_cold) | met |
-| calibrated code against the sweep's best | <= 6 LSB | 0 LSB | 4 LSB (slow_cold) | met |
-| same, 10 mismatch samples at typical | <= 6 LSB, <= 500 ns | 0-1 LSB, 303.1 ns | 1 LSB | met |
-| power after calibration, 1.2 V 27 C | <= 13 mW | 6.73 mW | (typical only) | met |
-| offset sigma, 30 samples at typical (second run) | <= 0.7 mV | 0.510 mV | (typical only) | met |
-| function: band-centre S21 at the chosen code | 11.5-14.5 dB | 12.97 dB | 12.52 dB (slow_cold) | met |
+| calibration time after release | <= 500 ns | 303.14 ns | 303.25 ns (slow_cold) | met |
+| calibrated code against the sweep's best | <= 6 LSB | 1 LSB | 3 LSB (slow_cold) | met |
+| same, 10 mismatch samples at typical | <= 6 LSB, <= 500 ns | 0-3 LSB, 303.15 ns | 3 LSB | met |
+| power after calibration, 1.2 V 27 C | <= 13 mW | 6.96 mW | (typical only) | met |
+| offset sigma, 30 samples at typical | <= 0.7 mV | 0.511 mV | (typical only) | met |
+| function: band-centre S21 at the chosen code | 11.5-14.5 dB | 13.12 dB | 12.64 dB (slow_cold) | met |
 | decision errors (project row) | 0 | 0 | 0 | met |
-| offset trip point with no RF (project row) | -21.6 to -9.0 mV | -14.47 mV | -19.49 mV (slow_hot) | met |
-| offset sigma, 10 samples at each corner (project row) | <= 0.7 mV | 0.582 mV | 0.691 mV (fast_hot) | met |
+| offset trip point with no RF (project row) | -21.6 to -9.0 mV | -14.47 mV | -19.48 mV (slow_hot), -11.04 mV (slow_cold) | met |
+| offset sigma, 10 samples at each corner (project row) | <= 0.7 mV | 0.586 mV | 0.694 mV (fast_hot) | met |
 | LU.b, own measure on both drawn cells | <= 20 um | 8.0 um | | met |
 | wide-line spacing, own measure | 0 | 0 | | met |
-| planted faults (layout ties, preamp load, preamp inputs swapped, SAR clear, latch input pair) | caught | 5 of 5 | | met |
+| planted faults (layout ties, preamp load, preamp inputs swapped, SAR clear, latch input pair, replica bleed) | caught | 6 of 6 | | met |
 | lna_core alone: S11 at nominal bias, extracted (`signoff run signoff/lna_core.toml`) | <= -8 dB | -14.21 dB | -10.64 dB (fast_hot) | met; DRC and LVS clean |
 | bias_dac alone: DNL over 32 codes, extracted (`signoff run signoff/bias_dac.toml`) | <= 0.5 LSB | 0.036 LSB | 0.054 LSB (fast_hot) | met; DRC and LVS clean |
-| model against transistors, calibrated S21 (model bench) | <= 0.5 dB | 0.003 dB | 0.155 dB (fast_cold) | met |
+| model against transistors, calibrated S21 (model bench) | <= 0.5 dB | 0.149 dB | 0.159 dB (fast_hot) | met |
+| the model's own code error, block runs alone (model_blocks, project row) | <= 6 LSB | 2 LSB | 2 LSB (typical, slow_cold) | met |
 | logic bench failures, model's tables at five corners | 0 | 0 | | met |
 | unknown outputs after reset, Icarus | 0 | 0 | | met |
 | route violations, stock OpenROAD flow | 0 | 0 | | met |
 | setup slack, slow and fast corners, 5 % derate | >= 0 ns | 2.83 ns | | met |
 | hold slack, same | >= 0 ns | 0.199 ns | | met |
-| calibrated code error, 10 mismatch samples at slow_cold (project row) | <= 6 LSB | | 5 LSB | met |
-| stretch: S11 <= -10 dB | | -13.47 dB | -10.05 dB (fast_hot) | met (gates nothing) |
-| stretch: NF <= 3.0 dB at typical | | 2.61 dB | | met (gates nothing) |
-| stretch: gain step near the chosen code | | 0.152 dB | 0.127-0.181 dB | printed |
-| stretch: detector move for one code step (model bench) | | 0.633 mV | 0.433-0.757 mV | printed |
+| calibrated code error, 10 mismatch samples at slow_cold (project row) | <= 6 LSB | | 4 LSB (2-4) | met |
+| stretch: S11 <= -10 dB | | -13.46 dB | -10.05 dB (fast_hot) | met (gates nothing) |
+| stretch: NF <= 3.0 dB at typical | | 2.60 dB | | met (gates nothing) |
+| stretch: gain step near the chosen code | | 0.144 dB | 0.110-0.181 dB | printed |
+| stretch: detector move for one code step (model bench) | | 0.574 mV | 0.390-0.725 mV | printed |
 
 Four records made outside CI complete the picture. runs/crossings.md holds the cal, offset,
 sparam and DAC benches at the four crossings of the ranges: every binding row holds, and the
-stretch S11 row misses at slow devices with fast passives, hot (-9.60 dB). runs/mismatch-slow.md
-holds the 10 mismatch samples at slow_cold (code error 2 to 5 LSB), now the project row
-cal_code_mismatch_slow. runs/ground-return.md adds 0.2 nH of ground return (K 1.08 at 10 GHz,
-S11 -12.30 dB at typical). runs/extraction-record.md sets the schematic against the extracted
-layout for every binding row at typical and its worst corner.
+stretch S11 row misses at slow devices with fast passives, hot (-9.66 dB). runs/mismatch-slow.md
+holds the 10 mismatch samples at slow_cold (code error 2 to 4 LSB), now the project row
+cal_code_mismatch_slow, and runs/mismatch-slow-hot.md 10 more at slow_hot (0 to 1 LSB).
+runs/ground-return.md adds 0.2 nH of ground return (K 1.08 at 10 GHz, S11 -12.30 dB at typical,
+a run of the previous setting). runs/extraction-record.md sets the schematic against the
+extracted layout for every binding row at typical and its worst corner (a run of the previous
+setting).
 
 The model's long records (runs/model-mismatch.md, model-tone.md, model-linearity.md) come from
-the recorded fits. Over 5000 mismatch draws a corner the calibration lands within 6 LSB in all
-but 12 draws at slow_hot and one each at slow_cold and fast_hot. The calibration tone at rfin
-must be held within about +-1 dB of -25 dBm, because its level sets the calibrated gain one for
-one (+1.5 dB gives 10.96 dB at slow_hot). IIP3 follows temperature more than code, and its worst
-is -7.2 dBm (fast_cold, code 31). Input-referred 1 dB compression, simulated with one tone at
-forced codes, lies at -4.1 to -7.3 dBm at the calibrated codes (the model's law in current,
+the recorded fits of `make model`. Over 5000 mismatch draws a corner the calibration lands within
+6 LSB in all but one draw at slow_hot and two at fast_hot. The calibration tone at rfin must be
+held within about +-1 dB of -25 dBm, because its level sets the calibrated gain one for one
+(+1.5 dB gives 11.22 dB at slow_cold). IIP3 follows temperature more than code, and its worst is
+-7.5 dBm (fast_cold, code 31). Input-referred 1 dB compression, simulated with one tone at forced
+codes, lies at -4.4 to -7.7 dBm at the calibrated codes (the model's law in current,
 temperature and supply, fitted to schematic runs; its largest gap at runs it never used is
-0.84 dB, fast_hot; runs/model-linearity.md). The specification sets no
-limit on it.
+0.84 dB, fast_hot; runs/model-linearity.md). The specification sets no limit on it.
 
 Budgets and review runs still open (detector settling, conversion, trip over corners, ripple
-phase, the latch alone, CI time, the S11 stretch at one crossing, the sizer's own Delta target)
-are listed with their figures and recorded attempts in signoff/pending and in the design review
-table (doc/design_review.rst).
+phase, the latch alone, the model's mismatch tail, the S11 stretch at one crossing, the sizer's
+own Delta target) are listed with their figures and recorded attempts in signoff/pending and in
+the design review table (doc/design_review.rst).
 
 ## 3. Set-up on a fresh machine
 
@@ -121,7 +128,7 @@ make test               # pytest, then `signoff run` on each configuration in si
 
 `make calibrate` draws and extracts the two drawn cells, then runs the cal bench: one
 calibration transient of the whole circuit, then S21 at 2.14 GHz at all 32 codes. It takes
-about 4 minutes on one core and ends with `final code N at typical`, or fails when no code was
+about 2 minutes on one core and ends with `final code N at typical`, or fails when no code was
 printed. `make calibrate CORNER=slow_cold` runs another corner (typical, slow_cold, slow_hot,
 fast_cold, fast_hot).
 

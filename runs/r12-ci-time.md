@@ -308,7 +308,20 @@ nothing else running. Group times are signoff's own (its PASS or ERROR line of e
 | commit | start (UTC) | whole | pytest | spec | faults | verdict |
 |---|---|---|---|---|---|---|
 | 896c0c9 | 2026-12-25 09:20:05 | 1521 s (25.4 min) | 159 passed | 1143 s | 329 s (6 of 6 caught) | SIGNOFF FAIL: logic_route, logic_setup and logic_hold gave no value; lna_core and bias_dac SIGNOFF PASS |
+| 09dec94 | 2026-12-25 09:47:43 | 1618 s (27.0 min) | 159 passed | 1249 s | 321 s (6 of 6 caught) | SIGNOFF PASS for alfselfcal (28 of 28 spec items), lna_core and bias_dac |
 
 The three configurations ran side by side (`make -j 3 -O`), and the stock flow under the logic
 bench inherited make's job slots and stopped (doc/failures.md 73); flow/run_flow.sh now clears
 MAKEFLAGS. The flow's own run is about 75 s on one core beside the spec group's benches.
+
+The run of 09dec94 meets the 30-minute aim on 8 cores: 27.0 minutes from `.ci/run`'s start to its
+end, against 44-49 minutes for 26f14f0 and 9601540 and the review's 80 minutes for 53a072e. Every
+figure of its spec/values.csv equals the run of 896c0c9 (whose flow rows gave no value). No row
+lost samples or corners: the mismatch runs are the cal bench's 10 samples at typical and at
+slow_cold, the offset bench's 30 at typical and 10 at each corner, as before. The spec group's
+1249 s holds 45 calibration transients of 415 or 370 ns (cal 25, sparam, noise, iip3 and model 5
+each), against 620 ns before; the faults' 321 s is now led by the replica-bleed fault's five
+model_blocks runs. A 2-core machine was not tried. The spec group's runs add up to about 7 800
+core-seconds by the single-run times of this record (45 calibrating runs of 90-210 s, 75 offset
+runs of about 19 s, five model_blocks runs of about 60 s), so such a machine would take about 65
+minutes for it and about 75 for the whole run, an estimate within CI's 120 minutes.
