@@ -32,7 +32,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import convergence, model_records
+from . import convergence, kit, model_records
 from .measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -95,7 +95,7 @@ def main(argv=None):
     runs = {}
     for (corner, vthr), folder in folders.items():
         vdd = float((folder / "run.sp").read_text().split("\n.param vdd=", 1)[1].split()[0])
-        found = convergence.figures(folder, vdd, convergence.fixture_value("t_rel"))
+        found = convergence.figures(folder, vdd, kit.fixture_param("t_rel"))
         runs[corner, vthr] = (found, *trip_code(found, found["sweep"]))
 
     first, second, last = args.vthr[0], args.vthr[1], args.vthr[-1]
