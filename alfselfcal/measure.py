@@ -141,8 +141,12 @@ def decision_errors(t, strobe, margin_v, decision, vdd, after, settle=15e-9, lim
     Returns (errors, decisions, smallest |margin|), from decisions().
     """
     found = decisions(t, strobe, margin_v, decision, vdd, after, settle, window)
-    errors = sum(1 for _, margin, bit in found if abs(margin) > limit and bit != (margin > 0))
-    return errors, len(found), min(abs(margin) for _, margin, _ in found)
+    return wrong_decisions(found, limit), len(found), min(abs(margin) for _, margin, _ in found)
+
+
+def wrong_decisions(found, limit=0.5e-3):
+    """How many of decisions()' results disagree with their margin's sign beyond limit."""
+    return sum(1 for _, margin, bit in found if abs(margin) > limit and bit != (margin > 0))
 
 
 def average(t, v, start, stop):

@@ -101,9 +101,9 @@ def cal():
     margin = DETECTOR_SIGN * (column(tran, "v(xtop.det)") - column(tran, "v(xtop.ref)"))
     strobe, bit = column(tran, "v(xtop.lclk)"), column(tran, "v(xtop.q)")
     taken = measure.decisions(t, strobe, margin, bit, vdd, after=released)
-    errors, decisions, _ = measure.decision_errors(t, strobe, margin, bit, vdd, after=released)
-    if decisions != 5:
-        raise MeasureError(f"the latch decided {decisions} times after release, not 5")
+    errors = measure.wrong_decisions(taken)
+    if len(taken) != 5:
+        raise MeasureError(f"the latch decided {len(taken)} times after release, not 5")
     print("decisions after release (ns: margin mV, bit): "
           + ", ".join(f"{(edge - released) * 1e9:.1f}: {value * 1e3:+.4f} {int(bit)}" for edge, value, bit in taken))
     # the window must lie inside the run: a transient cut short fails here
