@@ -10,7 +10,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 MERGED   := $(DRAWN:%=build/extracted/%.merged.spice)
 
 .PHONY: all venv rtl size bench calibrate model model-offsets model-mismatch model-tone model-linearity datasheet layout extracted crossings \
-        mismatch-slow mismatch-slow-hot iip3-sweep convergence threshold-centring \
+        mismatch-slow mismatch-slow-hot iip3-sweep convergence threshold-centring match-views \
         test pytest signoff
 all: venv rtl layout extracted
 
@@ -119,6 +119,10 @@ build/extracted/%.merged.spice: build/gds/%.gds layout/merge.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
+# the core's fingers as one device of ng fingers, the schematic's view (design review E7)
+build/extracted/lna_core.device.spice: build/extracted/lna_core.merged.spice
+	$(PYTHON) layout/merge.py --view device build/extracted/lna_core.spice $@
+
 # ---- recorded runs, outside CI
 crossings: venv rtl layout extracted
 	for corner in fast_hot_lowv slow_cold_highv slow_hot_fastpass fast_cold_slowpass; do \
@@ -138,6 +142,11 @@ convergence: venv rtl layout extracted
 threshold-centring: venv rtl layout extracted $(if $(OFFSETS),,model-offsets)
 	$(PYTHON) -m alfselfcal.centring --vthr -0.032675 --vthr -0.033875 --vthr -0.033525 \
 	  --offsets $(OFFSET_RUNS) --workers 3 --record runs/threshold-centring.md
+
+# About 8 minutes on 3 cores: the sparam bench at the five corners in both views of the core's
+# multi-finger devices (runs/match-views.md)
+match-views: venv rtl layout extracted build/extracted/lna_core.device.spice
+	$(PYTHON) -m alfselfcal.views --workers 3 --record runs/match-views.md
 
 iip3-sweep: venv rtl
 	$(PYTHON) -m alfselfcal.iip3sweep --corner $(CORNER)

@@ -128,6 +128,20 @@ def small_signal_codes(run, vdd):
     return code
 
 
+def two_port(block):
+    """Frequencies and the 2 x 2 S-matrices of a wrdata block of S_1_1 S_2_1 S_1_2 S_2_2."""
+    freq = column(block, "frequency")
+    s = np.zeros((len(freq), 2, 2), complex)
+    for i in range(2):
+        for j in range(2):
+            s[:, i, j] = complex_column(block, f"S_{i + 1}_{j + 1}")
+    return freq, s
+
+
+SPEC_RANGE = (0.1e9, 10e9)    # the binding K and |Delta| rows' range
+HIGH_RANGE = (10e9, 20e9)    # the project's K row with the ground return (design review E3)
+
+
 def sparam():
     run, vdd = folder(), supply()
     code = small_signal_codes(run, vdd)
@@ -138,13 +152,20 @@ def sparam():
         raise MeasureError(f"sp_s.txt holds {len(blocks)} sweeps, not 3")
     k_min, delta_max = math.inf, -math.inf
     for block in blocks:
-        freq = column(block, "frequency")
-        s = np.zeros((len(freq), 2, 2), complex)
-        for i in range(2):
-            for j in range(2):
-                s[:, i, j] = complex_column(block, f"S_{i + 1}_{j + 1}")
+        freq, s = two_port(block)
+        if freq[0] > SPEC_RANGE[0] * (1 + 1e-9) or freq[-1] < SPEC_RANGE[1] * (1 - 1e-9):
+            raise MeasureError(f"sp_s.txt spans {freq[0]:.4g}-{freq[-1]:.4g} Hz, not 0.1-10 GHz")
         k, delta = rf.rollett(freq, s)
         k_min, delta_max = min(k_min, float(np.min(k))), max(delta_max, float(np.max(delta)))
+    high = measure.read_wrdata(run / "sp_hi.txt")
+    if len(high) != 3:
+        raise MeasureError(f"sp_hi.txt holds {len(high)} sweeps, not 3")
+    k_min_high = math.inf
+    for block in high:
+        freq, s = two_port(block)
+        if freq[0] > HIGH_RANGE[0] * (1 + 1e-9) or freq[-1] < HIGH_RANGE[1] * (1 - 1e-9):
+            raise MeasureError(f"sp_hi.txt spans {freq[0]:.4g}-{freq[-1]:.4g} Hz, not 10-20 GHz")
+        k_min_high = min(k_min_high, float(np.min(rf.rollett(freq, s)[0])))
     calibrated = measure.read_wrdata(run / "sp_band.txt")[0]
     freq = column(calibrated, "frequency")
     band = (freq >= 2.11e9 - 1) & (freq <= 2.17e9 + 1)
@@ -157,6 +178,7 @@ def sparam():
     say("s11_max_db", float(s11.max()))
     say("k_min", k_min)
     say("delta_max", delta_max)
+    say("k_min_20ghz", k_min_high)
 
 
 def noise():

@@ -11,6 +11,7 @@ optimization", Applied Mathematics and Computation 209 (2009), Section 2.
 
 import argparse
 import datetime
+import functools
 import multiprocessing
 import re
 import sys
@@ -83,7 +84,13 @@ TARGETS = [
     ("s11", lambda f: max(0.0, f["s11_max"] + 12.0) / 2.0),
     ("s11_corners", lambda f: max(0.0, f["s11_max_corners"] + 10.0) / 1.0),
     ("nf", lambda f: max(0.0, f["nf"] - 2.8) / 0.3),
-    ("k", lambda f: max(0.0, 1.2 - f["k_min"]) / 0.2),
+    # K over 0.1-10 GHz; with the ground return K tends to 1 from above as the shared 0.2 nH and
+    # the pads' capacitance, a nearly lossless reciprocal path, take over towards 20 GHz (design
+    # review E3: 1.10 at 10 GHz and 1.01 at 20 GHz at typical), so the margins are small
+    ("k", lambda f: max(0.0, 1.02 - f["k_min"]) / 0.02),
+    ("k_high", lambda f: max(0.0, 1.003 - f["k_high"]) / 0.005),
+    # both views of M1 and M2 (design review E7) hold S11 1 dB inside the -8 dB row at every corner
+    ("s11_views", lambda f: max(0.0, f["s11_views_max"] + 9.0) / 1.0),
     ("delta", lambda f: max(0.0, f["delta_max"] - 0.9) / 0.05),
     ("gm_id", lambda f: max(0.0, f["gm_id"] - GM_ID_MAX) / 1.0),
     ("current", lambda f: max(0.0, f["i_core"] - 6e-3) / 0.5e-3),
@@ -100,26 +107,56 @@ FAILED_MISS = 20.0  # each target's miss for a deck that failed (counted and pri
 BLOCK = re.compile(r"(\* SIZER VALUES BEGIN.*?\n)(.*?)(\* SIZER VALUES END)", re.S)
 
 
-# The drawn core as its extraction reads (build/extracted/lna_core.merged.spice of
-# layout/lna_core.py at nf1 80, nf2 72): M1 and M2 finger by finger with the junctions of a shared
-# row and no pre-layout fringe estimate, and the wiring (node pairs above 3 fF, summed). Used in
-# the sizer's copy of the core only: the schematic stays as LVS compares it. Against the schematic
-# this reads 0.8 dB less S21 in the core's own bench at typical.
+# The drawn core as its extraction reads, in the sizer's copy of the core only (the schematic stays
+# as LVS compares it): M1 and M2 in two views (design review E7). fingers: one-finger devices with
+# m copies, the junctions of a shared row and no pre-layout fringe estimate, as the sign-off's
+# merged extraction writes them; device: the same fingers as one device of ng fingers, as the
+# schematic writes it, whose outer-fringe capacitance the kit's model divides by ng (79 fF less
+# gate capacitance on an 84-finger M1).
 DRAWN_DEVICES = {
-    "XM1": "XM1 d1 lg2 ls vss sg13_lv_nmos w=2u l=0.13u ng=1 m={nf1} as=0.38p ad=0.38p ps=2.38u pd=2.38u pre_layout=0",
-    "XM2": "XM2 ld g2 d1 vss sg13_lv_nmos w=5u l=0.13u ng=1 m={nf2} as=0.95p ad=0.95p ps=5.38u pd=5.38u pre_layout=0",
+    "fingers": {
+        "XM1": "XM1 d1 lg2 ls vss sg13_lv_nmos w=2u l=0.13u ng=1 m={nf1} as=0.38p ad=0.38p ps=2.38u pd=2.38u pre_layout=0",
+        "XM2": "XM2 ld g2 d1 vss sg13_lv_nmos w=5u l=0.13u ng=1 m={nf2} as=0.95p ad=0.95p ps=5.38u pd=5.38u pre_layout=0",
+    },
+    "device": {
+        "XM1": "XM1 d1 lg2 ls vss sg13_lv_nmos w={nf1*2u} l=0.13u ng={nf1} as={nf1*0.38p} ad={nf1*0.38p} "
+               "ps={nf1*2.38u} pd={nf1*2.38u} pre_layout=0",
+        "XM2": "XM2 ld g2 d1 vss sg13_lv_nmos w={nf2*5u} l=0.13u ng={nf2} as={nf2*0.95p} ad={nf2*0.95p} "
+               "ps={nf2*5.38u} pd={nf2*5.38u} pre_layout=0",
+    },
 }
-LAYOUT_WIRING = [
-    ("d1", "ld", 50e-15), ("g2", "vss", 41e-15), ("rfout", "vss", 36e-15), ("d1", "ls", 24e-15),
-    ("ld", "vss", 20e-15), ("lg2", "vss", 17e-15), ("ls", "vss", 15e-15), ("rfin", "vss", 13e-15),
-    ("g2", "ld", 13e-15), ("lg2", "ls", 10e-15), ("lg1", "vss", 6e-15), ("ld", "rfout", 6e-15),
-    ("d1", "vss", 6e-15), ("d1", "g2", 4e-15), ("lg1", "rfin", 3.5e-15), ("d1", "lg2", 3e-15),
-]
+# The wiring of the drawn core: capacitors of the merged extraction between the core's named nets
+# (ports, d1 and g2), summed by node pair, those of 3 fF and more (design review E8: the extraction
+# of the layout as drawn, M2's 120 fingers; the first table came from a 72-finger M2)
+WIRING = ROOT / "build/extracted/lna_core.merged.spice"
+WIRING_NETS = {"rfin", "lg1", "lg2", "ls", "ld", "rfout", "vb", "vdd", "vss", "d1", "g2"}
+WIRING_MIN = 3e-15
 
 
-def core_text(values, note=None, wiring=False):
+@functools.lru_cache(maxsize=None)
+def layout_wiring(path=WIRING):
+    """((net, net, farads), ...) of the extracted core's wiring capacitance between named nets."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path}: no extracted core (run `make extracted` first): the sizer sizes the drawn core")
+    pairs = {}
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) != 4 or not words[0].lower().startswith("c"):
+            continue
+        a, b = sorted(words[1:3])
+        if a in WIRING_NETS and b in WIRING_NETS and a != b:
+            pairs[(a, b)] = pairs.get((a, b), 0.0) + float(words[3])
+    wiring = tuple(sorted(((a, b, c) for (a, b), c in pairs.items() if c >= WIRING_MIN), key=lambda x: -x[2]))
+    if not wiring:
+        raise SystemExit(f"{path}: no wiring capacitance between the core's named nets")
+    return wiring
+
+
+def core_text(values, note=None, wiring=None, view="fingers"):
     """ip/lna_core.sp with its generated block set to values (the coil values as globals);
-    with wiring, the drawn core's wiring capacitance is added inside the subcircuit."""
+    with wiring ([(net, net, farads)]), the drawn core's devices in the view and its wiring
+    capacitance inside the subcircuit."""
     text = CORE.read_text()
     found = BLOCK.search(text)
     if not found:
@@ -129,12 +166,12 @@ def core_text(values, note=None, wiring=False):
              "cex={cex:.4g}\n").format(**dict(values, nf1=int(values["nf1"]), nf2=int(values["nf2"])))
     block = (f"* {note}\n" if note else "") + coils + ".subckt lna_core rfin lg1 lg2 ls ld rfout vb vdd vss\n" + inner
     text = text[:found.start(2)] + block + text[found.end(2):]
-    if wiring:
-        for name, line in DRAWN_DEVICES.items():
+    if wiring is not None:
+        for name, line in DRAWN_DEVICES[view].items():
             text, count = re.subn(rf"(?m)^{name} .*$", line, text)
             if count != 1:
                 raise RuntimeError(f"{CORE}: expected one {name} line")
-        lines = "".join(f"XWire{i} {a} {b} cparasitic c={c:g}\n" for i, (a, b, c) in enumerate(LAYOUT_WIRING))
+        lines = "".join(f"XWire{i} {a} {b} cparasitic c={c:g}\n" for i, (a, b, c) in enumerate(wiring))
         if text.count(".ends lna_core") != 1:
             raise RuntimeError(f"{CORE}: expected one '.ends lna_core'")
         text = text.replace(".ends lna_core", lines + ".ends lna_core")
@@ -169,7 +206,8 @@ def analyses(corner, codes):
             lines += [f"alter Idac dc = {unit * (10 + code):.6g}", "sp lin 3 2.11e9 2.17e9",
                       f"wrdata band_c{code} S_1_1 S_2_1 S_1_2 S_2_2"]
             if code in (0, 10, 31):
-                lines += ["sp dec 5 1e8 1e10", f"wrdata wide_c{code} S_1_1 S_2_1 S_1_2 S_2_2"]
+                lines += ["sp dec 5 1e8 1e10", f"wrdata wide_c{code} S_1_1 S_2_1 S_1_2 S_2_2",
+                          "sp lin 6 1e10 2e10", f"wrdata high_c{code} S_1_1 S_2_1 S_1_2 S_2_2"]
     else:
         for code in codes:
             lines += [f"alter Idac dc = {unit * (10 + code):.6g}", "sp lin 3 2.11e9 2.17e9",
@@ -179,15 +217,29 @@ def analyses(corner, codes):
     return "\n".join(lines)
 
 
-def deck_text(values, codes=(10, 0, 31), corner="typical", cpad=80e-15):
+def device_analyses(corner):
+    """The device view's control lines: S over the band at code 10."""
+    return "\n".join([f"alter Idac dc = {ptat(corner) * 20:.6g}", "sp lin 3 2.11e9 2.17e9",
+                      "wrdata band_dev_c10 S_1_1 S_2_1 S_1_2 S_2_2"])
+
+
+def deck_text(values, codes=(10, 0, 31), corner="typical", cpad=80e-15, wiring=None, view="fingers"):
     deck = DECK.read_text().replace("Bdac vdd vb I = 10u*(temper+273.15)/300.15*(10+code)", "Idac vdd vb dc 0")
-    deck = deck.replace("Bvbp vbp 0 I = 10u*(temper+273.15)/300.15", f"Ivbp vbp 0 dc {ptat(corner):.6g}")
+    deck = deck.replace("Bvbp vbp vss I = 10u*(temper+273.15)/300.15", f"Ivbp vbp vss dc {ptat(corner):.6g}")
     if "Idac vdd vb dc 0" not in deck or "Ivbp" not in deck:
         raise RuntimeError("core_size.sp no longer has the bias lines that deck_text expects")
     return Template(deck).substitute(
-        header=kit.header(corner), coil=COIL, decap=DECAP, detector=DETECTOR, core=core_text(values, wiring=True),
+        header=kit.header(corner), coil=COIL, decap=DECAP, detector=DETECTOR,
+        core=core_text(values, wiring=wiring if wiring is not None else layout_wiring(), view=view),
         lg=f"{values['lg']:.5g}", ls=f"{values['ls']:.5g}", ld=f"{values['ld']:.5g}", cpad=f"{cpad:.4g}",
-        analyses=analyses(corner, codes))
+        analyses=analyses(corner, codes) if view == "fingers" else device_analyses(corner))
+
+
+def band_view(folder):
+    freq, s = rf.read_sparams(Path(folder) / "band_dev_c10")
+    if len(freq) != 3:
+        raise ValueError(f"band_dev_c10: {len(freq)} points, expected 3")
+    return s
 
 
 def band(folder, code):
@@ -197,14 +249,15 @@ def band(folder, code):
     return s
 
 
-def simulate(values, folder, codes=(10, 0, 31, 3, 22), corners=SPREAD_CORNERS):
-    """Run the core deck at typical, then at each of corners, in folder; returns the figures and
-    raises on any failure."""
+def simulate(values, folder, codes=(10, 0, 31, 3, 22), corners=SPREAD_CORNERS, wiring=None):
+    """Run the core deck at typical, then at each of corners, each in both views of M1 and M2, in
+    folder; returns the figures and raises on any failure."""
     folder = Path(folder)
+    wiring = wiring if wiring is not None else layout_wiring()
     for old in folder.glob("**/*_c*"):
         if old.is_file():
             old.unlink()
-    log = kit.run(deck_text(values, codes), folder, minutes=3)
+    log = kit.run(deck_text(values, codes, wiring=wiring), folder, minutes=3)
     op = kit.values(log)
     for name in ("id1", "gm1", "gmid1", "vds1", "vdsat1", "vmarg1"):
         if name not in op or not np.isfinite(op[name]):
@@ -214,7 +267,7 @@ def simulate(values, folder, codes=(10, 0, 31, 3, 22), corners=SPREAD_CORNERS):
     names, table = rf.read_wrdata(folder / "zld.txt")
     figures["tank_q"] = float(rf.tank_q(table[:, 0], table[:, 1]))
     figures["tank_f0"] = float(table[np.argmax(table[:, 1]), 0])
-    k_min, delta_max = np.inf, 0.0
+    k_min, delta_max, k_high = np.inf, 0.0, np.inf
     for code in codes:
         s = band(folder, code)
         s21 = rf.db20(s[:, 1, 0])
@@ -230,11 +283,19 @@ def simulate(values, folder, codes=(10, 0, 31, 3, 22), corners=SPREAD_CORNERS):
                 k_min, figures["k_min_at"] = float(k.min()), (code, float(freq[np.argmin(k)]))
             if delta.max() > delta_max:
                 delta_max, figures["delta_max_at"] = float(delta.max()), (code, float(freq[np.argmax(delta)]))
-    figures["k_min"], figures["delta_max"] = k_min, delta_max
+            freq, s = rf.read_sparams(folder / f"high_c{code}")
+            k = rf.rollett(freq, s)[0]
+            if k.min() < k_high:
+                k_high, figures["k_high_at"] = float(k.min()), (code, float(freq[np.argmin(k)]))
+    figures["k_min"], figures["delta_max"], figures["k_high"] = k_min, delta_max, k_high
     corner_s21 = {"typical": [figures[f"s21_c{code}"] for code in (3, 10, 22)]}
     corner_s11 = {"typical": figures["s11_max"]}
+    device_s11 = {}
+    for corner in ("typical", *corners):
+        kit.run(deck_text(values, corner=corner, wiring=wiring, view="device"), folder / "device" / corner, minutes=3)
+        device_s11[corner] = float(rf.db20(band_view(folder / "device" / corner)[:, 0, 0]).max())
     for corner in corners:
-        log = kit.run(deck_text(values, (10, 3, 22), corner), folder / corner, minutes=3)
+        log = kit.run(deck_text(values, (10, 3, 22), corner, wiring=wiring), folder / corner, minutes=3)
         corner_s21[corner] = [float(rf.db20(band(folder / corner, code)[1, 1, 0])) for code in (3, 10, 22)]
         corner_s11[corner] = float(rf.db20(band(folder / corner, 10)[:, 0, 0]).max())
         if corner == "slow_cold":
@@ -250,6 +311,8 @@ def simulate(values, folder, codes=(10, 0, 31, 3, 22), corners=SPREAD_CORNERS):
     figures["s21_c10_min"] = min(s21[1] for s21 in corner_s21.values())
     figures["s21_c10_max"] = max(s21[1] for s21 in corner_s21.values())
     figures["s11_max_corners"] = max(corner_s11.values())
+    figures["s11_device_by_corner"] = device_s11
+    figures["s11_views_max"] = max(max(corner_s11.values()), max(device_s11.values()))
     return figures
 
 
@@ -331,12 +394,13 @@ class CoreCost:
 # ----------------------------------------------------------------------------- the search
 
 def evolve(genes, grid_misses, continuous_misses, seed=1, population=50, generations=40, patience=4,
-           growth=1.5, weight_cap=10.0, log=print):
+           growth=1.5, weight_cap=10.0, log=print, start=None):
     """Genetic search on the grid, then Levenberg-Marquardt when the best fitness saturates.
 
     grid_misses(list of index vectors) -> array (P, T) of misses >= 0 (0 = target met);
     continuous_misses(list of continuous index vectors) -> array (P, T), for the LM steps.
-    Returns (best index vector, its misses, history: one dict a generation). The weights only
+    start, if given, is an index vector that takes the first place of the random first
+    population. Returns (best index vector, its misses, history: one dict a generation). The weights only
     steer the search: the result is the best grid point met on the way, judged by the number of
     targets missed, then by the plain (unweighted) sum of misses.
     """
@@ -344,6 +408,8 @@ def evolve(genes, grid_misses, continuous_misses, seed=1, population=50, generat
     counts = np.array([gene.count for gene in genes])
     n_genes = len(genes)
     pop = np.column_stack([rng.integers(0, count, population) for count in counts])
+    if start is not None:   # a known design as the first chromosome (--start)
+        pop[0] = np.asarray(start, dtype=pop.dtype)
     pop_misses = grid_misses(pop)
     kept = {}
 
@@ -446,6 +512,21 @@ def _fmt(gene, value):
     return f"{int(value)} {gene.unit}"
 
 
+def current_values():
+    """The gene values now written in ip/lna_core.sp's generated block, in the genes' order."""
+    found = BLOCK.search(CORE.read_text())
+    if not found:
+        raise RuntimeError(f"{CORE}: no SIZER VALUES block")
+    names = {"lg": "lna_lg", "ls": "lna_ls", "ld": "lna_ld"}
+    values = {}
+    for gene in GENES:
+        match = re.search(rf"\b{names.get(gene.name, gene.name)}=([-+0-9.eE]+)", found.group(2))
+        if not match:
+            raise RuntimeError(f"{CORE}: no {gene.name} in the generated block")
+        values[gene.name] = float(match.group(1))
+    return values
+
+
 def write_core(values, note):
     CORE.write_text(core_text(values, note))
 
@@ -457,12 +538,15 @@ def main(argv=None):
     parser.add_argument("--generations", type=int, default=40)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--no-write", action="store_true", help="leave ip/lna_core.sp and runs/size.md alone")
+    parser.add_argument("--start", action="store_true",
+                        help="put the values now in ip/lna_core.sp into the first population")
     args = parser.parse_args(argv)
     if not 1 <= args.workers <= 4:
         parser.error("1 to 4 workers")
     command = " ".join(["python -m alfselfcal.sizer", *(argv if argv is not None else sys.argv[1:])])
     started = datetime.datetime.now(datetime.timezone.utc)
     start = time.time()
+    wiring = layout_wiring()
     cost = CoreCost(args.workers)
     lines = []
 
@@ -471,8 +555,10 @@ def main(argv=None):
         lines.append(line)
 
     try:
+        first = [gene.index(value) for gene, value in zip(GENES, current_values().values())] if args.start else None
         best, best_misses, history = evolve(GENES, cost.grid, cost.continuous, seed=args.seed,
-                                            population=args.population, generations=args.generations, log=log)
+                                            population=args.population, generations=args.generations, log=log,
+                                            start=first)
         values = cost.values(best)
         final = simulate(values, RUNS / "final", codes=(10, 0, 31, 3, 22, 9, 11))
     finally:
@@ -490,7 +576,9 @@ def main(argv=None):
         ("spread of S21 at code 10 over the corners", f"{final['s21_c10_max'] - final['s21_c10_min']:.2f} dB"),
         ("S11 max over the band, code 10, by corner", ", ".join(f"{c} {v:.2f}" for c, v in final["s11_max_by_corner"].items()) + " dB"),
         ("NF at 2.14 GHz, code 10 (source at 290 K)", f"{final['nf']:.2f} dB"),
+        ("S11 max over the band, code 10, by corner, device view of M1 and M2", ", ".join(f"{c} {v:.2f}" for c, v in final["s11_device_by_corner"].items()) + " dB"),
         ("K min, 0.1-10 GHz, codes 0/10/31", f"{final['k_min']:.2f} (code {final['k_min_at'][0]}, {final['k_min_at'][1] / 1e9:.2f} GHz)"),
+        ("K min, 10-20 GHz, codes 0/10/31", f"{final['k_high']:.3f} (code {final['k_high_at'][0]}, {final['k_high_at'][1] / 1e9:.2f} GHz)"),
         ("max of abs(Delta), 0.1-10 GHz, codes 0/10/31", f"{final['delta_max']:.3f} (code {final['delta_max_at'][0]}, {final['delta_max_at'][1] / 1e9:.2f} GHz)"),
         ("core current (M1 drain), code 10", f"{final['i_core'] * 1e3:.2f} mA"),
         ("M1 gm/Id, code 10", f"{final['gm_id']:.2f} /V"),
@@ -507,7 +595,7 @@ def main(argv=None):
     log("chosen values:")
     for gene in GENES:
         log(f"  {gene.name:5s} {_fmt(gene, values[gene.name])}")
-    log("figures (typical, 1.2 V, 27 C, unless a corner is named; schematic with pad, ESD, detector and supply):")
+    log("figures (typical, 1.2 V, 27 C, unless a corner is named; drawn devices and wiring with pad, ESD, detector, supply and ground return):")
     for name, text in figures:
         log(f"  {name}: {text}")
     for values_failed, error in cost.failures[:5]:
@@ -521,9 +609,14 @@ def main(argv=None):
         "# Sizer run: lna_core", "",
         f"Command: `{command}`  ", f"Seed: {args.seed}; population {args.population}; at most {args.generations} "
         f"generations; {args.workers} workers  ", f"Date: {started:%Y-%m-%d %H:%M} UTC  ",
-        "Deck: alfselfcal/decks/core_size.sp, schematic, with pads (80 fF), 2 kV ESD diodes, the detector "
-        "(ip/peak_det.sp) at rfout and the supply through 1 nH and 0.1 ohm into the IP's decoupling (ip/decap.sp); "
+        "Deck: alfselfcal/decks/core_size.sp: the core's schematic with M1 and M2 and the wiring capacitance as "
+        f"extracted ({len(wiring)} node pairs of 3 fF or more from {WIRING.relative_to(ROOT)}), with pads (80 fF), "
+        "2 kV ESD diodes, the detector (ip/peak_det.sp) at rfout, the supply through 1 nH and 0.1 ohm into the "
+        "IP's decoupling (ip/decap.sp) and the IP's ground through 0.05 ohm and 0.2 nH of package return; each "
+        "corner also in the device view of M1 and M2 (one device of ng fingers, as the schematic writes them); "
         "all figures at typical (tt, 1.2 V, 27 C) except those that name their corner.", "",
+        "## Wiring of the drawn core", "", "| nets | capacitance |", "|---|---|",
+        *[f"| {a} - {b} | {c * 1e15:.1f} fF |" for a, b, c in wiring], "",
         "## Fitness history", "", "```", *[_history_line(entry) for entry in history], "```", "",
         "## Chosen values (written into ip/lna_core.sp)", "",
         "| gene | value | grid |", "|---|---|---|",

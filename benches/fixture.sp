@@ -60,14 +60,9 @@ Vdb vdb_s 0 {vdb}
 Rdb vdb_s vdb 1k
 Vthr vthr_s 0 {vthr}
 Rthr vthr_s vthr 1k
-* The IP's ground joins the bench's directly; a recorded run of design review D4 puts lgnd of
-* extra ground return between them
-.param lgnd=0
-.if (lgnd > 0)
-Lgnd vss 0 {lgnd}
+* The IP's ground returns to the bench's through the package's ground return (design review E3):
+* 0.05 ohm and 0.2 nH, shared by both ports, the supply and every bench source
+.param lgnd=0.2n rgnd=0.05
+Rgnd vss gret {rgnd}
+Lgnd gret 0 {lgnd}
 Xtop rfin rfout clk rst_n fen f4 f3 f2 f1 f0 done iref vdb vthr vdd vss alfselfcal
-.else
-* vss on ground itself: a 0 V source there put the sum of every ground current into one
-* branch, whose convergence check stopped the trapezoidal runs at a strobe (timestep too small)
-Xtop rfin rfout clk rst_n fen f4 f3 f2 f1 f0 done iref vdb vthr vdd 0 alfselfcal
-.endif

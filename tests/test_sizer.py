@@ -62,3 +62,19 @@ def test_core_text_carries_values():
     assert re.search(r"^\.param nf1=50 nf2=40 csh=2e-13 ct=1e-12 rt=300 ctap=1\.5e-12 cex=4e-13$", text, re.M)
     assert re.search(r"^\.param lna_lg=1\.2e-08 lna_ls=5e-10 lna_ld=3e-09$", text, re.M)
     assert text.count(".subckt lna_core rfin lg1 lg2 ls ld rfout vb vdd vss") == 1
+
+
+def test_start_takes_the_first_place():
+    # the optimum given as the start is kept from the first population on
+    start = [25, 60, 14, 43]
+    best, misses, history = evolve(GENES, quadratic_grid, None, seed=2, population=6, generations=0,
+                                   log=lambda line: None, start=start)
+    assert list(best) == start and misses.sum() == 0
+
+
+def test_wiring_read_from_an_extraction(tmp_path):
+    netlist = tmp_path / "core.spice"
+    netlist.write_text(".subckt lna_core rfin lg1 lg2 ls ld rfout vb vdd vss\nCw0 d1 ld 50e-15\nCw1 ld d1 2e-15\n"
+                       "Cw2 g2 net_1 9e-15\nCw3 rfin vss 1e-15\nCw4 g2 vss 4e-15\n.ends\n")
+    wiring = sizer.layout_wiring(netlist)
+    assert wiring == (("d1", "ld", pytest.approx(52e-15)), ("g2", "vss", pytest.approx(4e-15)))
