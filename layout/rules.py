@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # -----------------------------------------------------------------------------
-# rules.py: own measure of LU.b and wide-line spacing
+# rules.py: own measure of LU.b, wide-line spacing and current density
 # -----------------------------------------------------------------------------
 import math
 import re
@@ -9,6 +9,9 @@ from pathlib import Path
 
 import klayout.db as kdb
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import current  # noqa: E402
 
 # ---- Layers (GDS layer, datatype) -------------------------------------------
 ACTIV       = (1, 0)
@@ -304,10 +307,12 @@ def main(argv):
               file=sys.stderr)
         return 2
 
-    worst, violations, failures = -1.0, 0, []
+    worst, violations, failures, extractions = -1.0, 0, [], {}
     for gds in args:
         cell_name = Path(gds).stem
         try:
+            if current.listed(cell_name):
+                extractions[cell_name] = current.extract(*load(gds, cell_name))
             if netlist:
                 missing = unlabelled_ports(gds, cell_name, netlist)
                 if missing:
@@ -330,6 +335,17 @@ def main(argv):
         worst = max(worst, distance)
         violations += len(markers)
 
+    # Current density on the listed nets of the drawn cells
+    ratios = {}
+    if extractions and not failures:
+        try:
+            ratios = current.cell_ratios(extractions)
+        except current.CurrentError as error:
+            failures.append(str(error))
+    for (cell_name, net), (total, ratio, where, x, y, flow) in ratios.items():
+        print(f"# {cell_name}: {net} carries {total:.3f} mA at 125 C, worst {ratio:.3f} of the rating "
+              f"({where} at ({x:.2f}, {y:.2f}), {flow:.3f} mA)", file=sys.stderr)
+
     if failures:
         print("rules: no figure printed, because:", file=sys.stderr)
         for failure in failures:
@@ -337,6 +353,8 @@ def main(argv):
         return 2
     print(f"lub_worst_um = {worst:.3f}")
     print(f"wide_space_violations = {violations}")
+    if ratios:
+        print(f"current_density_ratio = {max(value[1] for value in ratios.values()):.3f}")
     return 0
 
 

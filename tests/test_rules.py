@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "tests" / "cases")]
 
+import current                                   # noqa: E402
 import make_rule_cases                           # noqa: E402
 import rules                                     # noqa: E402
 from rules import RuleError                      # noqa: E402
@@ -104,6 +105,54 @@ def test_wide_space_names_the_rule(cases):
     assert [rule for rule, _ in rules.wide_space_markers(cases["ws_m1_f_under"], "ws_m1_f_under")] == ["M1.f"]
     assert [rule for rule, _ in rules.wide_space_markers(cases["ws_m3_e_under"], "ws_m3_e_under")] == ["M3.e"]
     assert [rule for rule, _ in rules.wide_space_markers(cases["ws_tm2_under"], "ws_tm2_under")] == ["TM2.bR"]
+
+
+# =============================================================================
+# Current density
+# =============================================================================
+
+def flows(cases, name, milliamps):
+    extraction = current.extract(*rules.load(cases[name], name))
+    return extraction, current.net_flows(extraction, "out", milliamps, None, "in")
+
+
+def worst(found, kind):
+    return max(flow for flow in found if flow[1].startswith(kind))
+
+
+def test_current_narrow_metal1_line(cases):
+    # 0.30 um of Metal1 is rated 0.36 mA (narrow lines, table 2.15), not 1 mA/um x 0.30
+    _, found = flows(cases, "cd_line", 0.18)
+    ratio, _, _, _, milliamps = worst(found, "Metal1")
+    assert ratio == pytest.approx(0.5, abs=1e-6)
+    assert milliamps == pytest.approx(0.18, abs=1e-6)
+
+
+def test_current_cuts_share(cases):
+    assert worst(flows(cases, "cd_via1", 0.2)[1], "Via1")[0] == pytest.approx(0.5, abs=1e-6)
+    # Two cuts in line share the current by their paths' resistance
+    cuts = [flow for flow in flows(cases, "cd_via2", 0.2)[1] if flow[1].startswith("Via1")]
+    assert sum(flow[4] for flow in cuts) == pytest.approx(0.2, abs=1e-6)
+    assert 0.25 <= max(cuts)[0] < 0.3
+
+    # 0.2 mA across 1 um of Metal2 at 2 mA/um
+    assert worst(flows(cases, "cd_via1", 0.2)[1], "Metal2")[0] == pytest.approx(0.1, abs=0.01)
+
+
+def test_current_skips_dummies_and_inverters(cases):
+    extraction, found = flows(cases, "cd_shares", 0.18)
+    assert [finger["conducts"] for finger in extraction.fingers] == [True, False, False, False]
+    out = extraction.port_net("out")
+    assert sum(t["weight"] for t in extraction.terminals if t["net"] == out) == pytest.approx(2 / 0.13)
+    assert max(found)[0] == pytest.approx(0.5, abs=1e-6)
+
+
+def test_current_needs_the_port(cases):
+    extraction = current.extract(*rules.load(cases["cd_line"], "cd_line"))
+    with pytest.raises(current.CurrentError, match="no port label"):
+        current.net_flows(extraction, "absent", 0.1, None, "in")
+    with pytest.raises(current.CurrentError, match="no conducting PMOS"):
+        current.net_flows(extraction, "out", 0.1, "in", None)
 
 
 # =============================================================================

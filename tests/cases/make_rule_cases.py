@@ -24,6 +24,9 @@ METAL4      = (50, 0)
 METAL5      = (67, 0)
 TOPMETAL2   = (134, 0)
 METAL1_LABEL = (8, 25)
+GATPOLY     = (5, 0)
+VIA1        = (19, 0)
+METAL2_LABEL = (10, 25)
 
 
 class Drawing:
@@ -246,6 +249,78 @@ def whole(name, far, violations):
     return drawing
 
 
+# =============================================================================
+# Current-density cases
+# =============================================================================
+
+def finger(drawing, x, source, drain, gate, pmos=False):
+    """One 2 um finger, l 0.13, at x: diffusions on Metal1 strips (source, drain), the gate
+    on a Metal1 pad above; each name is a Metal1 label, or an existing strip's shorting."""
+    drawing.box(ACTIV, x, 0, x + 1.0, 2.0)
+    if pmos:
+        drawing.box(PSD, x - 0.2, -0.2, x + 1.2, 2.2)
+    drawing.box(GATPOLY, x + 0.435, -0.2, x + 0.565, 2.6)
+    drawing.box(CONT, x + 0.42, 2.32, x + 0.58, 2.48)
+    drawing.box(METAL1, x + 0.37, 2.27, x + 0.63, 2.53)
+    for left in (x + 0.1, x + 0.66):
+        for y in (0.3, 0.8, 1.3):
+            drawing.box(CONT, left + 0.06, y, left + 0.22, y + 0.16)
+        drawing.box(METAL1, left, 0.2, left + 0.28, 1.8)
+    return {"source": x + 0.24, "drain": x + 0.80, "gate": x + 0.5}
+
+
+def current_line():
+    """A finger's drain on a 0.30 um Metal1 line, 10 um to the port label out."""
+    drawing = Drawing("cd_line")
+    at = finger(drawing, 0, "vss", "out", "g")
+    drawing.box(METAL1, 0.66, 1.8, 0.94, 3.0)
+    drawing.box(METAL1, 0.66, 3.0, 11.0, 3.3)
+    drawing.label(METAL1_LABEL, "out", 10.8, 3.15)
+    drawing.label(METAL1_LABEL, "vss", at["source"], 1.0)
+    drawing.label(METAL1_LABEL, "g", at["gate"], 2.4)
+    return drawing
+
+
+def current_via(cuts):
+    """The finger's drain up one or two Via1 to a 1 um Metal2 line and the port label out."""
+    drawing = Drawing(f"cd_via{cuts}")
+    at = finger(drawing, 0, "vss", "out", "g")
+    drawing.box(METAL1, 0.66, 1.8, 0.94, 3.2 + 0.48 * (cuts - 1))
+    for k in range(cuts):
+        y = 2.8 + 0.48 * k
+        drawing.box(VIA1, 0.705, y, 0.895, y + 0.19)
+    drawing.box(METAL2, 0.3, 2.7, 11.0, 3.7 + 0.48 * (cuts - 1))
+    drawing.label(METAL2_LABEL, "out", 10.8, 3.2)
+    drawing.label(METAL1_LABEL, "vss", at["source"], 1.0)
+    drawing.label(METAL1_LABEL, "g", at["gate"], 2.4)
+    return drawing
+
+
+def current_shares():
+    """Two fingers on out: one conducting, one a dummy with gate, source and drain on out,
+    and a CMOS inverter whose output is out too; all of out's current goes to the first."""
+    drawing = Drawing("cd_shares")
+    real = finger(drawing, 0, "vss", "out", "g")
+    dummy = finger(drawing, 3, "out", "out", "out")
+    nmos = finger(drawing, 6, "vss", "out", "in")
+    pmos = finger(drawing, 9, "vdd", "out", "in", pmos=True)
+    drawing.box(METAL1, 0.66, 1.8, 0.94, 3.3)                  # real drain
+    drawing.box(METAL1, 3.1, 1.8, 3.38, 3.3)                   # dummy source
+    drawing.box(METAL1, 3.66, 1.8, 3.94, 3.3)                  # dummy drain
+    drawing.box(METAL1, 3.3, 2.5, 3.8, 3.3)                    # dummy gate
+    drawing.box(METAL1, 6.66, 1.8, 6.94, 3.3)                  # inverter outputs
+    drawing.box(METAL1, 9.66, 1.8, 9.94, 3.3)
+    drawing.box(METAL1, 0.66, 3.0, 11.0, 3.3)
+    drawing.box(METAL1, 6.37, 2.27, 9.63, 2.53)                # inverter input
+    drawing.label(METAL1_LABEL, "out", 10.8, 3.15)
+    drawing.label(METAL1_LABEL, "vss", real["source"], 1.0)
+    drawing.label(METAL1_LABEL, "g", real["gate"], 2.4)
+    drawing.label(METAL1_LABEL, "in", nmos["gate"], 2.4)
+    drawing.label(METAL1_LABEL, "vdd", pmos["source"], 1.0)
+    _ = dummy
+    return drawing
+
+
 def drawings():
     yield tie_at("lub_199", 19.9)
     yield tie_at("lub_201", 20.1)
@@ -266,6 +341,10 @@ def drawings():
     yield notch()
     yield whole("cell_a", 12.0, 1)
     yield whole("cell_b", 18.0, 2)
+    yield current_line()
+    yield current_via(1)
+    yield current_via(2)
+    yield current_shares()
 
 
 def write_cases(folder):
