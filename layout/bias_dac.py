@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from draw import box, label, new_layout, pcell, place, read_subckt, um, write  # noqa: E402
+from draw import box, cuts, label, new_layout, pcell, place, read_subckt, um, write  # noqa: E402
 
 ports, _, dev = read_subckt(Path(__file__).resolve().parent.parent / "ip/bias_dac.sp", "bias_dac")
 layout, top = new_layout("bias_dac")
@@ -71,6 +71,14 @@ def stack(x, y):
     via2(x, y)
 
 
+def tie_stack(x, y):
+    """Substrate tie strip up to Metal3 through two Via1 and two Via2 side by side."""
+    box(top, "Metal2", x - 0.4, y - 0.25, x + 0.4, y + 0.25)
+    box(top, "Metal3", x - 0.4, y - 0.25, x + 0.4, y + 0.25)
+    cuts(top, "Via1", x - 0.35, y - 0.095, x + 0.35, y + 0.095)
+    cuts(top, "Via2", x - 0.35, y - 0.095, x + 0.35, y + 0.095)
+
+
 def head(x, edge, l, side):
     """Poly head and contact at one end of a gate; returns the contact's centre y."""
     half = min(max(l, 0.3), 1.0) / 2
@@ -86,12 +94,19 @@ def line(x1, x2, y):
     box(top, "Metal1", x1, y - 0.08, x2, y + 0.08)
 
 
-def track(x1, x2, y):
-    box(top, "Metal2", x1, y - 0.15, x2, y + 0.15)
+def track(x1, x2, y, width=0.3):
+    box(top, "Metal2", x1, y - width / 2, x2, y + width / 2)
 
 
-def spine(x, y1, y2):
-    box(top, "Metal3", x - 0.15, y1 - 0.25, x + 0.15, y2 + 0.25)
+def spine(x, y1, y2, width=0.3):
+    box(top, "Metal3", x - width / 2, y1 - 0.25, x + width / 2, y2 + 0.25)
+
+
+def junction(x, y, side=1.0):
+    """Metal2 to Metal3 pad with a 2 x 2 array of Via2."""
+    box(top, "Metal2", x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+    box(top, "Metal3", x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+    cuts(top, "Via2", x - side / 2 + 0.1, y - side / 2 + 0.1, x + side / 2 - 0.1, y + side / 2 - 0.1)
 
 
 def tap(kind, x, y, w, l):
@@ -118,6 +133,13 @@ switch_fw = {net: finger(name)[0] for net, name in SWITCH.items()}
 Y_SWITCH = 27.8 + max(switch_fw.values()) / 2    # switch row's centre line
 Y_ARRAY, ARRAY_PITCH_Y, ARRAY_PITCH_X = Y_SWITCH + max(switch_fw.values()) / 2 + 3.2, 9.0, 2.4
 AX = 15.8                                        # array's left column
+# vb and dump carry up to 41 and 31 units (0.54 and 0.41 mA at 125 C): Metal3 spines of
+# 0.8 um and Metal2 tracks of 0.6 um (rated 1.6 and 1.2 mA), Via2 in arrays of 4 or 6
+STEER_SPINE, STEER_TRACK = 0.8, 0.6
+# vdd carries 51 units (0.68 mA at 125 C): a 2 um Metal4 strap over its Metal3 spine
+VDD_STRAP = 2.0
+# vss takes the same 0.68 mA back from the tie strips on two 0.6 um Metal3 spines
+VSS_SPINE = 0.6
 SPINE = {                                        # Metal3 verticals
     "vgp": 24.0, "vb": 16.2, "dump": 19.6, "iref": 34.0, "vbp": 7.3, "vbn": 11.0,
     "vss_left": 1.0, "vdd": 14.3,
@@ -140,9 +162,9 @@ switch_right = x - 1.2
 # ---- substrate ties ----------------------------------------------------------------------
 for y in Y_TAPS:
     tap("ptap1", 0.0, y, WIDTH, 0.78)
-    stack(SPINE["vss"], y + 0.39)
-    stack(SPINE["vss_left"], y + 0.39)
-spine(SPINE["vss_left"], Y_TAPS[0] + 0.39, Y_TAPS[-1] + 0.39)
+    tie_stack(SPINE["vss"], y + 0.39)
+    tie_stack(SPINE["vss_left"], y + 0.39)
+spine(SPINE["vss_left"], Y_TAPS[0] + 0.39, Y_TAPS[-1] + 0.39, VSS_SPINE)
 
 # ---- NMOS mirror: two rows of seven, the diode and vbp's unit in the centre column -------
 # Row R: D A A R A A D, row B: D A A B A A D. The eight A units sit symmetric about the
@@ -171,23 +193,53 @@ for row, centre_net in (("B", "vbp"), ("R", "iref")):
 spine(SPINE["iref"], Y_MIRROR["B"] + MIRROR_W + 0.30, Y_MIRROR["R"] + MIRROR_W + 0.30)
 label(top, "Metal3", SPINE["iref"], Y_MIRROR["R"] + 2.0, "iref")
 
-# ---- vbn, vb and dump diodes -------------------------------------------------------------
-diodes = [("XMVBN", "vbn", 10.0), ("XMD", "vb", 15.0), ("XMDD", "dump", 19.0)]
-for name, net, x in diodes:
-    d = dev[name]
-    ng = int(d.params["ng"])
+# ---- vbn diode ---------------------------------------------------------------------------
+d = dev["XMVBN"]
+fw, l = finger("XMVBN")
+m = Mos("nmos", fw, l, int(d.params["ng"]), 10.0, Y_DIODE)
+box(top, "Metal1", m.strip(0) - 0.08, Y_DIODE - 0.9, m.strip(0) + 0.08, Y_DIODE + 0.1)
+via1(m.strip(1), Y_DIODE + 1.5)
+y = head(m.gate(0), m.top, l, "top")
+line(min(m.gate(0), SPINE["vbn"]) - 0.13, max(m.gate(0), SPINE["vbn"]) + 0.13, y)
+track(10.0, max(10.0 + m.width, SPINE["vbn"] + 0.15), Y_DIODE + 1.5)
+via2(SPINE["vbn"], Y_DIODE + 1.5)
+stack(SPINE["vbn"], y)
+
+# ---- replica (vb) and dump diodes, drawn as M1's fingers ----------------------------------
+# M1's finger (2 um x 0.13 um) at its pitch and orientation, with a shorted dummy finger at
+# each end and source strips at both ends, as M1's row. Dummies tie to the end strips above
+# the row; the real gates' heads reach higher, to a gate line clear of those ties. Drains
+# go up on Via1 columns to a Metal2 plate that meets the spine through six Via2.
+DUMMIES = 1
+Y_PLATE = (Y_DIODE + 0.25, Y_DIODE + 1.75)
+for name, net, x in (("XMD", "vb", 14.6), ("XMDD", "dump", 18.6)):
     fw, l = finger(name)
-    m = Mos("nmos", fw, l, ng, x, Y_DIODE)
-    for k in range(ng + 1):
-        if k % 2 == 0:
+    ng = int(dev[name].params["ng"])
+    assert ng % 2 == 0, f"{name}: an odd finger count leaves no source strip at one end"
+    total = ng + 2 * DUMMIES
+    m = Mos("nmos", fw, l, total, x, Y_DIODE)
+    drains = [m.strip(k) for k in range(DUMMIES + 1, total - DUMMIES, 2)]
+    for k in range(total + 1):
+        if m.strip(k) not in drains:
             box(top, "Metal1", m.strip(k) - 0.08, Y_DIODE - 0.9, m.strip(k) + 0.08, Y_DIODE + 0.1)
-        else:
-            via1(m.strip(k), Y_DIODE + 1.5)
-    ys = [head(m.gate(j), m.top, l, "top") for j in range(ng)]
-    line(min(m.gate(0), SPINE[net]) - 0.13, max(m.gate(ng - 1), SPINE[net]) + 0.13, ys[0])
-    track(x, max(x + m.width, SPINE[net] + 0.15), Y_DIODE + 1.5)
-    via2(SPINE[net], Y_DIODE + 1.5)
-    stack(SPINE[net], ys[0])
+    for j, first, last in ((0, 0, DUMMIES), (total - DUMMIES, total - DUMMIES, total)):
+        for g in range(j, j + DUMMIES):
+            head(m.gate(g), m.top, l, "top")
+        box(top, "Metal1", m.strip(first) - 0.08, m.top - 0.3, m.strip(last) + 0.08, m.top + 0.38)
+    gate_y = m.top + 0.7
+    for g in range(DUMMIES, total - DUMMIES):
+        box(top, "GatPoly", m.gate(g) - 0.15, m.top + 0.1, m.gate(g) + 0.15, m.top + 0.9)
+        box(top, "Cont", m.gate(g) - 0.08, gate_y - 0.08, m.gate(g) + 0.08, gate_y + 0.08)
+    line(min(m.gate(DUMMIES), SPINE[net]) - 0.13, max(m.gate(total - DUMMIES - 1), SPINE[net]) + 0.13, gate_y)
+    stack(SPINE[net], gate_y)
+    for strip in drains:
+        box(top, "Metal1", strip - 0.105, Y_PLATE[0] + 0.05, strip + 0.105, Y_PLATE[1] - 0.05)
+        cuts(top, "Via1", strip - 0.095, Y_PLATE[0] + 0.15, strip + 0.095, Y_PLATE[1] - 0.15)
+    left = min(drains[0] - 0.105, SPINE[net] - STEER_SPINE / 2)
+    right = max(drains[-1] + 0.105, SPINE[net] + STEER_SPINE / 2)
+    box(top, "Metal2", left, Y_PLATE[0], right, Y_PLATE[1])
+    cuts(top, "Via2", SPINE[net] - STEER_SPINE / 2 + 0.05, Y_PLATE[0] + 0.05,
+         SPINE[net] + STEER_SPINE / 2 - 0.05, Y_PLATE[1] - 0.05)
 
 # ---- steering switches and their drivers --------------------------------------------------
 # A group is one PCell of 2n fingers, strips vb d dump d vb ...: each pair shares its drain
@@ -211,7 +263,7 @@ for net, x in SWITCH_X.items():
         ys = [head(m.gate(j), m.top, SWITCH_L, "top") for j in range(ng)]
         line(m.gate(0) - 0.13, max(m.gate(ng - 1), SPINE["vss"]) + 0.13, ys[0])
         stack(SPINE["vss"], ys[0])
-        spine(SPINE["vss"], Y_TAPS[0] + 0.39, ys[0])
+        spine(SPINE["vss"], Y_TAPS[0] + 0.39, ys[0], VSS_SPINE)
         continue
 
     # bit driver: I (b -> bn) then J (bn -> bp), under the group
@@ -258,15 +310,16 @@ for net, x in SWITCH_X.items():
         line(min(xs + [xv]) - 0.13, max(xs + [xv]) + 0.13, y)
         stack(xv, y)
 for net in ("vb", "dump"):
-    track(SWITCH_X["d4"], switch_right, Y_SWITCH + SW_TRACK[net])
-    via2(SPINE[net], Y_SWITCH + SW_TRACK[net])
-    spine(SPINE[net], Y_DIODE + 1.5, Y_SWITCH + SW_TRACK[net])
+    track(SWITCH_X["d4"], switch_right, Y_SWITCH + SW_TRACK[net], STEER_TRACK)
+    junction(SPINE[net], Y_SWITCH + SW_TRACK[net])
+    spine(SPINE[net], Y_PLATE[0] + 0.25, Y_SWITCH + SW_TRACK[net], STEER_SPINE)
 label(top, "Metal3", SPINE["vb"], Y_DIODE + 4.0, "vb")
 
 # ---- n-taps: the drivers' vdd rail, which also serves the switches -----------------------
 tap("ntap1", 0.5, Y_NTAP_DRV, switch_right - 0.5, 1.0)
 stack(SPINE["vdd"], Y_NTAP_DRV + 0.5)
-label(top, "Metal3", SPINE["vdd"], Y_NTAP_DRV + 3.0, "vdd")
+VDD_DROPS = [Y_NTAP_DRV + 0.5]
+label(top, "Metal4", SPINE["vdd"], Y_NTAP_DRV + 3.0, "vdd")
 label(top, "Metal1", SPINE["vss_left"] + 3.0, Y_TAPS[0] + 0.39, "vss")
 
 # ---- PMOS array: 41 unit sources and the reference diode's 8 units, 7 x 7 --------------
@@ -312,6 +365,7 @@ for r in range(9):
             via1(ntap_left + 0.5, y0 + ARRAY_TRACK[net])
             via1(ntap_right - 0.5, y0 + ARRAY_TRACK[net])
             via2(SPINE["vdd"], y0 + ARRAY_TRACK[net])
+            VDD_DROPS.append(y0 + ARRAY_TRACK[net])
         else:
             track(AX, x2, y0 + ARRAY_TRACK[net])
             via2(SPINE[net], y0 + ARRAY_TRACK[net])
@@ -321,6 +375,9 @@ for r in range(9):
 tap("ntap1", ntap_left, Y_ARRAY, 1.0, array_top - Y_ARRAY)
 tap("ntap1", ntap_right - 1.0, Y_ARRAY, 1.0, array_top - Y_ARRAY)
 spine(SPINE["vdd"], Y_NTAP_DRV + 0.5, Y_ARRAY + 8 * ARRAY_PITCH_Y + ARRAY_TRACK["vdd"])
+box(top, "Metal4", SPINE["vdd"] - VDD_STRAP / 2, VDD_DROPS[0] - 0.5, SPINE["vdd"] + VDD_STRAP / 2, VDD_DROPS[-1] + 0.5)
+for y in VDD_DROPS:
+    box(top, "Via3", SPINE["vdd"] - 0.095, y - 0.095, SPINE["vdd"] + 0.095, y + 0.095)
 top_vgp = Y_ARRAY + 7 * ARRAY_PITCH_Y + UNIT_W + 0.30
 spine(SPINE["vgp"], Y_MIRROR["B"] + MIRROR_TRACK["vgp"], top_vgp)
 for net in ("d4", "d3", "d2", "d1", "d0", "dbase"):
@@ -355,7 +412,7 @@ label(top, "Metal3", SPINE["vbn"], Y_DIODE + 4.0, "vbn")
 box(top, "NWell", 5.5, Y_DRV_P - 0.31, max(switch_right, ntap_right) + 0.5, array_top + 0.31)
 
 # ---- every port labelled once, then written ----------------------------------------------
-labels = sorted(shape.text_string for number in (8, 30)
+labels = sorted(shape.text_string for number in (8, 30, 50)
                 for shape in top.shapes(layout.layer(number, 25)).each() if shape.is_text())
 assert labels == sorted(ports), (labels, ports)
 print(write(layout, top, "build/gds/bias_dac.gds"))
