@@ -325,3 +325,20 @@ each block. Runs named here are recorded under runs/.
     script's own make inherited the job slots: the stock flow ran its steps in parallel and
     stopped on a floorplan file not yet made, so logic_route, logic_setup and logic_hold gave no
     value (clean-clone run of 896c0c9). Fix: flow/run_flow.sh clears MAKEFLAGS before the flow.
+
+## DAC layout (review E5, E6)
+
+74. **The DAC's supply and steered currents exceeded the kit's ratings.** The vdd spine was one
+    0.30 um Metal3 strip carrying 51 units of iref (0.68 mA at 125 C, rated 0.6 mA at that width
+    in table 2.15 of the kit's process specification), and vb and dump met their tracks through
+    single Via2 cuts at up to 0.54 mA (0.4 mA a cut). Nothing measured current density; the
+    new figure of layout/rules.py read 1.128 (vdd), 1.360 (vb) and 1.028 (dump) on that layout.
+    Fix: a 2 um Metal4 strap over the vdd spine with a Via3 at each row, 0.8 um Metal3 spines
+    and 0.6 um Metal2 tracks for vb and dump with Via2 arrays of four and six, two-cut stacks on
+    the substrate ties' vss, and the figure as the project row layout_current_density.
+75. **The replica diode was not drawn like M1.** XMD's four fingers sat on a 2.3 um active
+    area without dummies, beside other devices, while M1's 84 fingers sit between dummy
+    fingers. The core's current is 21 times the replica's only if the fingers are equal, and
+    no model here sees diffusion length or edge effects, so no simulation could show the gap.
+    Fix: XMD and XMDD drawn with M1's finger (2 um x 0.13 um), pitch (0.51 um) and orientation,
+    a shorted dummy finger at each end and source strips at both ends, as M1's row.
