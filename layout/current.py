@@ -73,11 +73,13 @@ IDAC_MA     = IREF_MA * (BASE_UNITS + CODE_UNITS)
 # it ("in") or feed it ("out"); the port label carries the balance. A net's current is
 # shared among its terminals in proportion to the W/L of the conducting fingers beside them.
 # The dump has no port: it is the unlabelled net that vb's steering switches also feed.
+# The DAC's vss takes each NMOS finger's own current instead (rail_shares), at codes 0 and 31.
 NETS = {
     "bias_dac": {
         "vdd":  (lambda core: IREF_MA * SUPPLY_UNITS,   "in",  None),
         "vb":   (lambda core: IDAC_MA,                  "out", "in"),
         "dump": (lambda core: IREF_MA * CODE_UNITS,     "out", "in", "vb"),
+        "vss":  (lambda core: IREF_MA * (SUPPLY_UNITS + 1), None, "out", None, (0, CODE_UNITS)),
     },
     "lna_core": {
         "ld":   (lambda core: core, None, "in"),
@@ -310,14 +312,42 @@ def metal_rating(layer, length_um, line_um):
     return per_um * length_um
 
 
-def net_ratio(extraction, name, current_ma, pmos_role, nmos_role, steered_from=None):
+def rail_shares(extraction, rail, code):
+    """mA of each NMOS terminal on the DAC's vss at a code: a replica or dump finger carries
+    its W/L share of vb's or dump's current, any other conducting finger one unit (the
+    mirror's units and the iref and vbn diodes)."""
+    vb = extraction.port_net("vb")
+    steered = {vb: IREF_MA * (BASE_UNITS + code), extraction.steered_from("vb"): IREF_MA * (CODE_UNITS - code)}
+    shares = defaultdict(float)
+    for finger in extraction.fingers:
+        nets = [extraction.terminals[k]["net"] for k in finger["diffs"]]
+        if not finger["conducts"] or finger["type"] != "n" or rail not in nets:
+            continue
+        other = next((net for net in nets if net != rail), rail)
+        milliamps = IREF_MA
+        if other in steered:
+            milliamps = steered[other] * finger["w_over_l"] / extraction.conducting_w_over_l(other, "n")
+        on_rail = [k for k in finger["diffs"] if extraction.terminals[k]["net"] == rail]
+        for k in on_rail:
+            shares[k] += milliamps / len(on_rail)
+    return shares
+
+
+def net_ratio(extraction, name, current_ma, pmos_role, nmos_role, steered_from=None, codes=None):
     """Worst |current| / rating over the links of one net: (ratio, where, x, y, mA)."""
-    flows = net_flows(extraction, name, current_ma, pmos_role, nmos_role, steered_from)
+    if codes is None:
+        flows = net_flows(extraction, name, current_ma, pmos_role, nmos_role, steered_from)
+    else:
+        rail = extraction.port_net(name)
+        flows = [flow for code in codes for flow in
+                 net_flows(extraction, name, current_ma, pmos_role, nmos_role, steered_from,
+                           rail_shares(extraction, rail, code))]
     return max(flows, default=(0.0, "", 0.0, 0.0, 0.0))
 
 
-def net_flows(extraction, name, current_ma, pmos_role, nmos_role, steered_from=None):
-    """(|current| / rating, where, x, y, mA) of every link of one net."""
+def net_flows(extraction, name, current_ma, pmos_role, nmos_role, steered_from=None, shares=None):
+    """(|current| / rating, where, x, y, mA) of every link of one net; shares, when given,
+    are the mA of its terminals (by index in extraction.terminals) in place of the W/L law."""
     dbu = extraction.layout.dbu
     if steered_from:
         net, port = extraction.steered_from(steered_from), None
@@ -334,7 +364,8 @@ def net_flows(extraction, name, current_ma, pmos_role, nmos_role, steered_from=N
         by_layer[layer], first[layer] = tiles_of(shapes, layer), count
         count += len(by_layer[layer])
     tiles = np.concatenate([by_layer[layer] for layer in METALS])
-    terminals = [t for t in extraction.terminals if t["net"] == net and t["weight"] > 0]
+    indices = [k for k, t in enumerate(extraction.terminals) if t["net"] == net and t["weight"] > 0]
+    terminals = [extraction.terminals[k] for k in indices]
     injection = np.zeros(count + len(terminals))
     for kind, role in (("p", pmos_role), ("n", nmos_role)):
         chosen = [k for k, t in enumerate(terminals) if t["type"] == kind]
@@ -343,6 +374,8 @@ def net_flows(extraction, name, current_ma, pmos_role, nmos_role, steered_from=N
             raise CurrentError(f"{extraction.cell.name}: net {name} has no conducting {kind.upper()}MOS")
         for k in chosen:
             share = current_ma * terminals[k]["weight"] / total if role else 0.0
+            if shares is not None:
+                share = shares.get(indices[k], 0.0) if role else 0.0
             injection[count + k] = share if role == "out" else -share
 
     def tile_at(layer, x, y):
