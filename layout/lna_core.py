@@ -14,6 +14,12 @@ OUTPUT = "build/gds/lna_core.gds"
 MIM_AREA_MAX = 5625.0   # um2 a cap_cmim (MIM.g)
 PLATES = {}             # MIM box -> its top plate (TopMetal1) box
 DRAWN, LABELLED = set(), set()
+GAP = 0.6               # um between wide metals of different nets (M1.f-M5.f)
+GATE_M1 = 1.6           # um from the activ edge to the far side of a gate's Metal1 bar
+GATE_ZONE = 3.6         # um from the activ edge to the far side of a gate's Metal2 strap
+POST_W = 2.6            # um: a post takes two columns of TopVia1 (0.42 um cuts, 0.42 enclosure)
+POST_PITCH = 9.0        # um between lg2's posts along M1's gate; ls's ribbons fill the rest
+RFIN_W = 10.0           # um between Cdc and the rfin array's far side
 
 ports, params, devices = draw.read_subckt(NETLIST, CELL)
 layout, top = draw.new_layout(CELL)
@@ -136,6 +142,31 @@ def ptap(x1, y1, x2, y2):
     place(top, pcell(layout, "ptap1", w=draw.um(x2 - x1), l=draw.um(y2 - y1)), x1, y1)
 
 
+def strap(bottom, topmost, metal_box, cut_box):
+    """Metal from bottom to topmost over metal_box, with cut arrays only inside cut_box
+    (so that straps which meet other straps put no cut beside another's)."""
+    names = draw.METALS[draw.METALS.index(bottom):draw.METALS.index(topmost) + 1]
+    for name in names:
+        box(top, name, *metal_box)
+    x1, y1, x2, y2 = cut_box
+    for lower, upper in zip(names, names[1:]):
+        cut = draw.CUT_BETWEEN[(lower, upper)]
+        margin = max(draw.CUTS[cut][2:])
+        cuts(top, cut, x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+
+
+def gate_strap(gates, y, side, x_left, x_right):
+    """Poly bar beyond the activ edge at y (side 1 above, -1 below), contacted every finger,
+    under a Metal1 bar 1.3 um deep and a Metal2 strap from 0.6 to 3.6 um out, joined by
+    two rows of Via1 along the whole bar: the fingers see the strap, not the bar's ends."""
+    box(top, "GatPoly", gates[0] - 0.15, y + side * 0.18, gates[-1] + 0.15, y + side * 0.65)
+    for gate in gates:
+        box(top, "Cont", gate - 0.08, y + side * 0.37, gate + 0.08, y + side * 0.53)
+    box(top, "Metal1", x_left, y + side * 0.27, x_right, y + side * GATE_M1)
+    box(top, "Metal2", x_left, y + side * GAP, x_right, y + side * GATE_ZONE)
+    cuts(top, "Via1", gates[0], y + side * (GAP + 0.05), gates[-1], y + side * (GATE_M1 - 0.05))
+
+
 # ---- transistor rows -------------------------------------------------------------------
 # M1 (matched): one row, a dummy finger at each end, source strips at both ends.
 # M2 (cascode): one row of wide fingers, no dummies.
@@ -146,18 +177,24 @@ length1 = (finger_count("XM1") + 2) * pitch + 0.3
 length2 = finger_count("XM2") * pitch + 0.3
 centre = draw.snap(max(length1 / 2 + 1.95, length2 / 2) + 2.5)
 
-y_ptap_low, y_strap, y1 = 0.0, 2.0, 7.0
-h_strap = 4.0
+# Below M1, from the ring up: the ls strap (over a ptap row that ties M1's body on its gate
+# side), then the gate zone, where lg2's posts and ls's ribbons alternate, then the row.
+y_ptap_low, y_strap, h_strap = 0.0, 2.0, 4.0
+y_tie = y_strap + 1.5
+y_zone = y_strap + h_strap + GAP
+y1 = y_zone + GATE_ZONE
 finger1, strips1, gates1 = mos("XM1", draw.snap(centre - length1 / 2), y1, dummies=1)
 top1 = y1 + finger1
 y_bar2 = top1 + 0.9
 y2 = y_bar2 + 1.8
 finger2, strips2, gates2 = mos("XM2", draw.snap(centre - length2 / 2), y2, dummies=0)
 top2 = y2 + finger2
-y_ptap_high = top2 + 2.0
+y_ptap_high = top2 + GATE_ZONE + GAP
 
 x1_left, x1_right = strips1[0] - 0.15, strips1[-1] + 0.15
 x2_left, x2_right = strips2[0] - 0.15, strips2[-1] + 0.15
+ring_left = 0.0
+ring_right = draw.snap(max(x1_right, x2_right) + 1.95 + 2.5)
 
 # M1 nets: strip 0 and the two outer strips are ls, inner strips alternate ls, d1
 source1 = [s for i, s in enumerate(strips1) if i == 0 or i == len(strips1) - 1 or i % 2 == 1]
@@ -166,16 +203,33 @@ real1 = gates1[1:-1]
 source2 = strips2[0::2]
 drain2 = strips2[1::2]
 
-# ---- M1: gate bar below the row, on the source side, so that lg2 wiring couples to ls
-# (in parallel with Cex) and not to d1 (Miller); fed from both ends on Metal1 only.
-lg2_left, lg2_right = x1_left - 1.6, x1_right + 1.6
-gate_bar(real1, y1, lg2_left, lg2_right, side=-1, metal2=False)
-for x in (lg2_left, lg2_right):
-    via_pad("Metal1", "TopMetal2", x, y1 - 0.46)
+# ---- M1: gate strap below the row, on the source side, so that lg2 wiring couples to ls
+# (in parallel with Cex) and not to d1 (Miller). Design review E2: the gate was a Metal1 bar
+# fed by one via stack at each end (7.3 ohm from lg2's pin to the fingers in Magic's rc
+# extraction); now posts of Metal2-TopMetal1 every ~9 um take the Metal2 strap up to a
+# TopMetal1/TopMetal2 bar along the whole row, each post's cuts in arrays (0.66 ohm, same
+# extraction; runs/extraction-rc.md). A 6 um pitch read 0.52 ohm but 5 fF more lg2-ls and
+# narrower ls ribbons.
+gate_strap(real1, y1, -1, x1_left, x1_right)
+zone = (y_zone, y_zone + GATE_ZONE - GAP)
+span = x1_right - x1_left
+posts = max(2, int(span // POST_PITCH))
+post_x = [x1_left + (i + 0.5) * span / posts for i in range(posts)]
+for x in post_x:
+    strap("Metal2", "TopMetal1", (x - POST_W / 2, zone[0], x + POST_W / 2, zone[1]),
+          (x - POST_W / 2, zone[0], x + POST_W / 2, zone[1]))
+box(top, "TopMetal1", x1_left, zone[0], x1_right, zone[1])
+box(top, "TopMetal2", x1_left, zone[0], x1_right, zone[1])
+cuts(top, "TopVia2", x1_left + 0.5, zone[0] + 0.5, x1_right - 0.5, zone[1] - 0.5)
 
-# ---- M1: sources up on Via1 to a Metal2 plane that runs over the gate bar to the ls strap
+# ---- M1: sources up on Via1 to a Metal2-Metal5 plane over the row; ribbons of Metal3-Metal5
+# between lg2's posts take it down to the ls strap (Metal2-Metal5)
 strip_vias(source1, y1, finger1)
-box(top, "Metal2", x1_left - 0.5, y_strap, x1_right + 0.5, top1 - 0.05)
+stack(top, "Metal2", "Metal5", x1_left - 0.5, y1, x1_right + 0.5, top1 - 0.05)
+edges = [x1_left - 0.5] + [e for x in post_x for e in (x - POST_W / 2 - GAP, x + POST_W / 2 + GAP)] + [x1_right + 0.5]
+for left, right in zip(edges[0::2], edges[1::2]):
+    for name in ("Metal3", "Metal4", "Metal5"):
+        box(top, name, left, y_strap + h_strap - 0.5, right, y1 + 0.5)
 stack(top, "Metal2", "Metal5", x1_left - 0.5, y_strap, x1_right + 0.5, y_strap + h_strap)
 
 # ---- M1: dummies tied to their outer source strips above the row
@@ -189,57 +243,79 @@ strips_up(drain1, top1, y_bar2 - top1 + 0.1)
 stack(top, "Metal1", "Metal2", min(x1_left, x2_left), y_bar2, max(x1_right, x2_right), y_bar2 + 1.2)
 strips_down(source2, y2, y2 - (y_bar2 + 1.1))
 
-# ---- M2: drain bus (ld), gate strap fed from the right (g2)
+# ---- M2: drain bus (ld); gate strap above the row, taken up to TopMetal2 in two arrays, one
+# each side of ld's Metal3 riser, and on along TopMetal2 to Cg2's top plates (g2)
 drain_bus(drain2, y2, finger2)
-g2_x = x2_right + 1.6
-gate_bar(gates2, top2, x2_left, g2_x)
-via_pad("Metal1", "TopMetal2", g2_x, top2 + 0.46)
+gate_strap(gates2, top2, 1, x2_left, x2_right)
+g2_zone = (top2 + GAP, top2 + GATE_ZONE)
+g2_end = ring_right - 1.0 - GAP
+for left, right in ((x2_left, centre - 5.0 - GAP), (centre + 5.0 + GAP, g2_end)):
+    strap("Metal2", "TopMetal2", (left, g2_zone[0], right, g2_zone[1]), (left, g2_zone[0], right, g2_zone[1]))
+box(top, "Metal2", x2_left, g2_zone[0], g2_end, g2_zone[1])
 
-# ---- substrate ring
-ring_left = 0.0
-ring_right = draw.snap(max(x1_right, x2_right) + 1.95 + 2.5)
+# ---- substrate ring: ptap rows and columns, and a ptap row under the ls strap that ties
+# M1's body on its gate side. Straps of Metal1-Metal5 on the columns and Metal1-Metal4 or
+# Metal5 on the rows, broken only where Cex's Metal5 and ld's Metal3 cross; a vss pin on each
+# column, so that Cg2's return (right) and Csh's (left) each have their own.
 ptap(ring_left + 1.5, y_ptap_low, ring_right - 1.5, y_ptap_low + 1.0)
 ptap(ring_left + 1.5, y_ptap_high, ring_right - 1.5, y_ptap_high + 1.0)
+ptap(ring_left + 1.5, y_tie, ring_right - 1.5, y_tie + 1.0)
 ptap(ring_left, y_ptap_low, ring_left + 1.0, y_ptap_high + 1.0)
 ptap(ring_right - 1.0, y_ptap_low, ring_right, y_ptap_high + 1.0)
-for y in (y_ptap_low, y_ptap_high):
-    box(top, "Metal1", ring_left, y + 0.1, ring_right, y + 0.9)
-port("Metal1", ring_left + 0.5, y_ptap_high + 0.5, "vss")
+box(top, "Metal1", ring_left, y_tie + 0.1, ring_right, y_tie + 0.9)
+for x in (ring_left, ring_right - 1.0):
+    strap("Metal1", "Metal5", (x, y_ptap_low, x + 1.0, y_ptap_high + 1.0),
+          (x, y_ptap_low, x + 1.0, y_ptap_high + 1.0))
+inner = (ring_left + 1.3, ring_right - 1.3)
+cex_half, ld_half = 4.0, 5.0
+row_low = (y_ptap_low + 0.1, y_ptap_low + 0.9)
+strap("Metal1", "Metal4", (ring_left, row_low[0], ring_right, row_low[1]), (inner[0], row_low[0], inner[1], row_low[1]))
+for left, right in ((ring_left, centre - cex_half - GAP), (centre + cex_half + GAP, ring_right)):
+    box(top, "Metal5", left, row_low[0], right, row_low[1])
+    cuts(top, "Via4", max(left, inner[0]) + 0.05, row_low[0] + 0.05, min(right, inner[1]) - 0.05, row_low[1] - 0.05)
+row_high = (y_ptap_high + 0.1, y_ptap_high + 0.9)
+strap("Metal1", "Metal2", (ring_left, row_high[0], ring_right, row_high[1]), (inner[0], row_high[0], inner[1], row_high[1]))
+box(top, "Metal4", ring_left, row_high[0], ring_right, row_high[1])
+box(top, "Metal5", ring_left, row_high[0], ring_right, row_high[1])
+cuts(top, "Via4", inner[0] + 0.05, row_high[0] + 0.05, inner[1] - 0.05, row_high[1] - 0.05)
+for left, right in ((ring_left, centre - ld_half - GAP), (centre + ld_half + GAP, ring_right)):
+    box(top, "Metal3", left, row_high[0], right, row_high[1])
+    for cut in ("Via2", "Via3"):
+        cuts(top, cut, max(left, inner[0]) + 0.05, row_high[0] + 0.05, min(right, inner[1]) - 0.05, row_high[1] - 0.05)
+y_pin = (y_ptap_low + y_ptap_high + 1.0) / 2
+port("Metal5", ring_left + 0.5, y_pin, "vss")
+label(top, "Metal5", ring_right - 0.5, y_pin, "vss")
 
 # ---- ld: M2's drain up to TopMetal2 above the ring
 ld_y = y_ptap_high + 3.0
-box(top, "Metal3", centre - 5.0, y2 + 0.05, centre + 5.0, ld_y + 1.0)
-stack(top, "Metal3", "TopMetal2", centre - 5.0, ld_y - 1.0, centre + 5.0, ld_y + 1.0)
+box(top, "Metal3", centre - ld_half, y2 + 0.05, centre + ld_half, ld_y + 1.0)
+stack(top, "Metal3", "TopMetal2", centre - ld_half, ld_y - 1.0, centre + ld_half, ld_y + 1.0)
 
 # ---- Cex below the ring: bottom plate on the ls strap, top plate on lg2
 cex_side = mim_side("XCex")[0]
 cex = mim("XCex", draw.snap(centre - cex_side / 2), y_ptap_low - 2.5 - cex_side)
-box(top, "Metal5", centre - 4.0, cex[3], centre + 4.0, y_strap + 0.5)
+box(top, "Metal5", centre - cex_half, cex[3], centre + cex_half, y_strap + 0.5)
 port("Metal5", centre, y_strap + h_strap / 2, "ls")
 
-# ---- lg2: TopMetal2 loop from both ends of M1's gate to Cex
-lg2_y = y_strap + h_strap / 2
-box(top, "TopMetal2", lg2_left - 1.0, lg2_y - 1.0, lg2_right + 1.0, lg2_y + 1.0)
-for x in (lg2_left, lg2_right):
-    box(top, "TopMetal2", x - 1.0, lg2_y - 1.0, x + 1.0, y1 + 0.54)
-box(top, "TopMetal2", centre - 4.0, cex[1], centre + 4.0, lg2_y + 1.0)
-plate_vias(cex, centre - 4.0, cex[1], centre + 4.0, cex[3])
-port("TopMetal2", lg2_left, lg2_y, "lg2")
+# ---- lg2: TopMetal2 from the gate bar's middle down to Cex; the pin on the bar's middle
+box(top, "TopMetal2", centre - cex_half, cex[1], centre + cex_half, zone[1])
+plate_vias(cex, centre - cex_half, cex[1], centre + cex_half, cex[3])
+port("TopMetal2", centre, (zone[0] + zone[1]) / 2, "lg2")
 
-# ---- input network left of the ring: Csh, Cdc, Rfeed
-vss_left = ring_left
-stack(top, "Metal1", "Metal5", vss_left, y_strap, vss_left + 1.0, y_strap + h_strap)
+# ---- input network left of the ring: Csh, Cdc, Rfeed. rfin enters on TopMetal2 over an
+# array of TopVia2 and TopVia1 onto a Metal5 plate that overlaps Cdc's bottom plate along
+# its side (design review E2: a single stack here put 3.5 ohm in series with the source)
 csh_side = mim_side("XCsh")[0]
 csh = mim("XCsh", -6.0 - csh_side, y_strap)
-box(top, "Metal5", csh[2], y_strap, vss_left + 1.0, y_strap + h_strap)
+box(top, "Metal5", csh[2], y_strap, ring_left + 1.0, y_strap + h_strap)
 cdc_side = mim_side("XCdc")[0]
-cdc = mim("XCdc", csh[0] - 8.0 - cdc_side, y_strap - 8.0)
-rfin_x = csh[0] - 4.0
-box(top, "Metal5", cdc[2], y_strap, rfin_x + 1.0, y_strap + 2.0)
-via_pad("Metal5", "TopMetal2", rfin_x, y_strap + 1.0)
-box(top, "TopMetal2", rfin_x - 1.0, y_strap, csh[2], csh[3])
+cdc = mim("XCdc", csh[0] - 4.0 - RFIN_W - cdc_side, y_strap - 8.0)
+rfin_box = (cdc[2] + 2.0, y_strap - 3.0, cdc[2] + 2.0 + RFIN_W - 2.0, y_strap + 5.0)
+strap("Metal5", "TopMetal2", rfin_box, rfin_box)
+box(top, "Metal5", cdc[2] - 0.5, rfin_box[1], rfin_box[2], rfin_box[3])
+box(top, "TopMetal2", rfin_box[0], min(rfin_box[1], csh[1]), csh[2], max(rfin_box[3], csh[3]))
 plate_vias(csh, csh[0], csh[1], csh[2], csh[3])
-port("TopMetal2", rfin_x, y_strap + 1.0, "rfin")
+port("TopMetal2", (rfin_box[0] + rfin_box[2]) / 2, (rfin_box[1] + rfin_box[3]) / 2, "rfin")
 
 feed = rppd("XRfeed", csh[0] + 1.0, csh[3] + 6.0)
 lg1_y = feed[1] - 1.2
@@ -251,18 +327,17 @@ plate_vias(cdc, cdc[0] + 2.0, cdc[1] + 2.0, cdc[2] - 2.0, cdc[3] - 2.0)
 port("TopMetal2", cdc[0] + 4.0, lg1_y, "lg1")
 port("Metal1", (feed[0] + feed[2]) / 2, feed[3] + 0.28, "vb")
 
-# ---- Cg2 right of the ring: bottom plates on vss, top plates on g2
-vss_right = ring_right - 1.0
-stack(top, "Metal1", "Metal5", vss_right, y_strap, ring_right, y_strap + h_strap)
+# ---- Cg2 right of the ring: bottom plates on vss through Metal5 as tall as the ring's
+# column, top plates on g2
 cg2a = mim("XCg2a", ring_right + 4.0, y_ptap_low + 0.6)
 cg2b = mim("XCg2b", cg2a[2] + 2.0, y_ptap_low + 0.6)
-box(top, "Metal5", vss_right, y_strap, cg2a[0], y_strap + h_strap)
+box(top, "Metal5", ring_right - 1.0, y_ptap_low, cg2a[0], y_ptap_high + 1.0)
 box(top, "Metal5", cg2a[2], cg2a[1], cg2b[0], cg2a[3])
-g2_y = top2 + 0.46
-box(top, "TopMetal2", g2_x - 1.0, g2_y - 1.0, cg2b[2] - 1.0, g2_y + 5.0)
-plate_vias(cg2a, cg2a[0], g2_y - 1.0, cg2a[2], g2_y + 5.0)
-plate_vias(cg2b, cg2b[0], g2_y - 1.0, cg2b[2] - 1.0, g2_y + 5.0)
-
+g2_y = g2_zone[0] + 1.0
+box(top, "TopMetal2", x2_left, g2_zone[0], cg2b[2] - 1.0, g2_zone[1])
+box(top, "TopMetal2", ring_right, g2_zone[0], cg2b[2] - 1.0, g2_zone[0] + 6.0)
+plate_vias(cg2a, cg2a[0], g2_zone[0], cg2a[2], g2_zone[0] + 6.0)
+plate_vias(cg2b, cg2b[0], g2_zone[0], cg2b[2] - 1.0, g2_zone[0] + 6.0)
 # ---- Ctap above the ring: top plate ld, bottom plate rfout
 ctap_side = mim_side("XCtap")[0]
 # kept clear of Cg2's bottom plates on the right, and still under ld's riser at the centre
