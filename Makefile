@@ -119,6 +119,14 @@ build/extracted/%.merged.spice: build/gds/%.gds layout/merge.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
+# lna_core signs off on its extraction with wire resistance (build/extracted/lna_core.spice),
+# whose split nets merge.py cannot merge; the whole circuit takes the capacitance-only
+# extraction (build/extracted/c/), merged (runs/extraction-rc.md compares the two)
+build/extracted/lna_core.merged.spice: build/gds/lna_core.gds layout/merge.py signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna_core.toml lna_core -D parasitics=c --to build/extracted/c
+	$(PYTHON) layout/merge.py build/extracted/c/lna_core.spice $@
+
 # ---- recorded runs, outside CI
 crossings: venv rtl layout extracted
 	for corner in fast_hot_lowv slow_cold_highv slow_hot_fastpass fast_cold_slowpass; do \
