@@ -10,7 +10,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 MERGED   := $(DRAWN:%=build/extracted/%.merged.spice)
 
 .PHONY: all venv rtl size bench calibrate model model-offsets model-mismatch model-tone model-linearity datasheet layout extracted crossings \
-        mismatch-slow mismatch-slow-hot iip3-sweep convergence threshold-centring \
+        extraction-rc mismatch-slow mismatch-slow-hot iip3-sweep convergence threshold-centring \
         test pytest signoff
 all: venv rtl layout extracted
 
@@ -132,6 +132,20 @@ crossings: venv rtl layout extracted
 	for corner in fast_hot_lowv slow_cold_highv slow_hot_fastpass fast_cold_slowpass; do \
 	  signoff sim benches/crossings.toml cal offset --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner || exit 1; done
+
+# About 45 minutes on 2 cores, outside CI: the whole circuit's sparam and noise benches at typical
+# and fast_hot on the core's merged c-only netlist and on its rc extraction (runs/extraction-rc.md).
+# The rc netlist is finger by finger with split nets: its calibration transient took 18 minutes
+# against 2 on the merged one.
+EXTRACTION_RC := build/extraction-rc
+extraction-rc: venv rtl layout extracted
+	@mkdir -p $(EXTRACTION_RC)
+	$(PYTHON) layout/netres.py build/extracted/lna_core.spice g2 > $(EXTRACTION_RC)/netres.md
+	signoff sim signoff/alfselfcal.toml sparam noise --corner typical,fast_hot --samples 0 -j 2 \
+	  --out $(EXTRACTION_RC)/c
+	signoff sim signoff/alfselfcal.toml sparam noise --corner typical,fast_hot --samples 0 -j 2 \
+	  -D lna_core_netlist=build/extracted/lna_core.spice --out $(EXTRACTION_RC)/rc
+	$(PYTHON) -m alfselfcal.extraction_rc $(EXTRACTION_RC)/c $(EXTRACTION_RC)/rc
 
 mismatch-slow: venv rtl layout extracted
 	$(call cal-samples,slow_cold,build/mismatch-slow)
