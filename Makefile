@@ -133,17 +133,17 @@ crossings: venv rtl layout extracted
 	  signoff sim benches/crossings.toml cal offset --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner || exit 1; done
 
-# About 45 minutes on 2 cores, outside CI: the whole circuit's sparam and noise benches at typical
+# About 50 minutes on 2 cores, outside CI: the whole circuit's sparam and noise benches at typical
 # and fast_hot on the core's merged c-only netlist and on its rc extraction (runs/extraction-rc.md).
 # The rc netlist is finger by finger with split nets: its calibration transient took 18 minutes
-# against 2 on the merged one.
+# against 2 on the merged one, so benches/extraction-rc.toml triples the benches' time-outs.
 EXTRACTION_RC := build/extraction-rc
-extraction-rc: venv rtl layout extracted
+extraction-rc: venv rtl layout extracted benches/extraction-rc.toml
 	@mkdir -p $(EXTRACTION_RC)
 	$(PYTHON) layout/netres.py build/extracted/lna_core.spice g2 > $(EXTRACTION_RC)/netres.md
-	signoff sim signoff/alfselfcal.toml sparam noise --corner typical,fast_hot --samples 0 -j 2 \
+	signoff sim benches/extraction-rc.toml sparam noise --corner typical,fast_hot --samples 0 -j 2 \
 	  --out $(EXTRACTION_RC)/c
-	signoff sim signoff/alfselfcal.toml sparam noise --corner typical,fast_hot --samples 0 -j 2 \
+	signoff sim benches/extraction-rc.toml sparam noise --corner typical,fast_hot --samples 0 -j 2 \
 	  -D lna_core_netlist=build/extracted/lna_core.spice --out $(EXTRACTION_RC)/rc
 	$(PYTHON) -m alfselfcal.extraction_rc $(EXTRACTION_RC)/c $(EXTRACTION_RC)/rc
 
