@@ -10,7 +10,7 @@ GDS      := $(DRAWN:%=build/gds/%.gds)
 MERGED   := $(DRAWN:%=build/extracted/%.merged.spice)
 
 .PHONY: all venv rtl size bench calibrate model model-offsets model-mismatch model-tone model-linearity datasheet layout extracted crossings \
-        mismatch-slow mismatch-slow-hot iip3-sweep convergence threshold-centring match-views \
+        extraction-rc mismatch-slow mismatch-slow-hot iip3-sweep convergence threshold-centring match-views \
         test pytest signoff
 all: venv rtl layout extracted
 
@@ -119,15 +119,37 @@ build/extracted/%.merged.spice: build/gds/%.gds layout/merge.py
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) layout/merge.py build/extracted/$*.spice $@
 
+# lna_core signs off on its extraction with wire resistance (build/extracted/lna_core.spice),
+# whose split nets merge.py cannot merge; the whole circuit takes the capacitance-only
+# extraction (build/extracted/c/), merged (runs/extraction-rc.md compares the two)
+build/extracted/lna_core.merged.spice: build/gds/lna_core.gds layout/merge.py signoff/lna_core.toml
+	signoff extract signoff/lna_core.toml lna_core
+	signoff extract signoff/lna_core.toml lna_core -D parasitics=c --to build/extracted/c
+	$(PYTHON) layout/merge.py build/extracted/c/lna_core.spice $@
+
 # the core's fingers as one device of ng fingers, the schematic's view (design review E7)
 build/extracted/lna_core.device.spice: build/extracted/lna_core.merged.spice
-	$(PYTHON) layout/merge.py --view device build/extracted/lna_core.spice $@
+	$(PYTHON) layout/merge.py --view device build/extracted/c/lna_core.spice $@
 
 # ---- recorded runs, outside CI
 crossings: venv rtl layout extracted
 	for corner in fast_hot_lowv slow_cold_highv slow_hot_fastpass fast_cold_slowpass; do \
 	  signoff sim benches/crossings.toml cal offset --corner $$corner --samples 0 \
 	    --out build/crossings/$$corner || exit 1; done
+
+# About 50 minutes on 2 cores, outside CI: the whole circuit's sparam and noise benches at typical
+# and fast_hot on the core's merged c-only netlist and on its rc extraction (runs/extraction-rc.md).
+# The rc netlist is finger by finger with split nets: its calibration transient took 18 minutes
+# against 2 on the merged one, so benches/extraction-rc.toml triples the benches' time-outs.
+EXTRACTION_RC := build/extraction-rc
+extraction-rc: venv rtl layout extracted benches/extraction-rc.toml
+	@mkdir -p $(EXTRACTION_RC)
+	$(PYTHON) layout/netres.py build/extracted/lna_core.spice g2 > $(EXTRACTION_RC)/netres.md
+	signoff sim benches/extraction-rc.toml sparam noise --corner typical,fast_hot --samples 0 -j 2 \
+	  --out $(EXTRACTION_RC)/c
+	signoff sim benches/extraction-rc.toml sparam noise --corner typical,fast_hot --samples 0 -j 2 \
+	  -D lna_core_netlist=build/extracted/lna_core.spice --out $(EXTRACTION_RC)/rc
+	$(PYTHON) -m alfselfcal.extraction_rc $(EXTRACTION_RC)/c $(EXTRACTION_RC)/rc
 
 mismatch-slow: venv rtl layout extracted
 	$(call cal-samples,slow_cold,build/mismatch-slow)

@@ -6,9 +6,10 @@
     python -m alfselfcal.views [--workers N] [--build DIR] [--record FILE]
 
 The extracted core is simulated twice (design review E7): as the sign-off has it, each device's
-equal fingers as m copies of one finger (`-D lna_core_view=merged`), and as the schematic writes
-a multi-finger device, the same fingers as one device of ng fingers (`-D lna_core_view=device`,
-layout/merge.py --view device), whose outer-fringe capacitance the kit's model divides by ng.
+equal fingers as m copies of one finger (build/extracted/lna_core.merged.spice), and as the
+schematic writes a multi-finger device, the same fingers as one device of ng fingers
+(build/extracted/lna_core.device.spice, layout/merge.py --view device), whose outer-fringe
+capacitance the kit's model divides by ng; `-D lna_core_netlist=...` selects the netlist.
 Each run calibrates first, then takes S-parameters at the calibrated code, code 0 and code 31.
 The match holds when S11 over the band is -8 dB or lower in both views at every corner.
 """
@@ -24,6 +25,7 @@ from . import convergence, model_records
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = convergence.CORNERS
 VIEWS = {"merged": "fingers as m copies (sign-off)", "device": "one device of ng fingers (schematic)"}
+NETLIST = "build/extracted/lna_core.{view}.spice"
 FIGURES = ("code", "s11_max_db", "s21_min_db", "s21_max_db", "k_min", "delta_max", "k_min_20ghz")
 S11_LIMIT = -8.0
 
@@ -32,7 +34,7 @@ def run_view(view, build, workers):
     """The sparam bench at the five corners in one view; its --out folder."""
     out = build / view
     command = ["signoff", "sim", "signoff/alfselfcal.toml", "sparam", "--corner", ",".join(CORNERS),
-               "--samples", "0", "-D", f"lna_core_view={view}", "-j", str(workers), "--out", str(out)]
+               "--samples", "0", "-D", f"lna_core_netlist={NETLIST.format(view=view)}", "-j", str(workers), "--out", str(out)]
     print(" ".join(command), flush=True)
     subprocess.run(command, cwd=ROOT, check=False, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     return out
@@ -79,7 +81,7 @@ def main(argv=None):
         f"Made by `python -m alfselfcal.views --workers {args.workers}` (`make match-views`), "
         f"{started:%Y-%m-%d %H:%M} UTC, with {model_records.ngspice_version()}; the runs are "
         + ", ".join(f"`signoff sim signoff/alfselfcal.toml sparam --corner {','.join(CORNERS)} --samples 0 "
-                    f"-D lna_core_view={view} --out {args.build}/{view}`" for view in VIEWS)
+                    f"-D lna_core_netlist={NETLIST.format(view=view)} --out {args.build}/{view}`" for view in VIEWS)
         + "; figures from each corner's post log.", "",
         "| corner | view | code | S11 worst (dB) | S21 band (dB) | K 0.1-10 GHz | K 10-20 GHz | abs(Delta) max |",
         "|---|---|---|---|---|---|---|---|",
