@@ -325,3 +325,18 @@ each block. Runs named here are recorded under runs/.
     script's own make inherited the job slots: the stock flow ran its steps in parallel and
     stopped on a floorplan file not yet made, so logic_route, logic_setup and logic_hold gave no
     value (clean-clone run of 896c0c9). Fix: flow/run_flow.sh clears MAKEFLAGS before the flow.
+
+## Core layout resistance (review E2)
+
+74. **The signed-off core carried no wire resistance, and its layout had plenty.** Extracted
+    with resistance, the core alone read NF 2.70 dB against 2.29 dB capacitance-only at typical,
+    3.37 against 2.88 dB at fast_hot, and 0.49 dB less S21. layout/netres.py on that extraction
+    found 3.5 ohm from rfin's pin to Cdc (single TopVia cuts), 7.3 ohm from lg2's pin to M1's
+    gates (a Metal1 bar fed by one via stack at each end), 11.7 ohm from M2's gates to Cg2 and
+    1.65 ohm from vss's pin to the capacitors' bottom plates. Fix: M1's gate strapped on Metal2
+    and taken up to a TopMetal1/TopMetal2 bar by posts of cut arrays every ~9 um, ls crossing on
+    Metal3-Metal5 ribbons between them; rfin onto a Metal5 plate along Cdc's side through TopVia
+    arrays; M2's gate strap stacked to TopMetal2 each side of ld's riser; the ring strapped to
+    Metal5 with a vss pin on each column and M1's body tied under the ls strap. The same pins
+    now read 0.20, 0.66, 0.44 and 0.41 ohm, and lna_core signs off on its rc extraction with an
+    NF row (runs/extraction-rc.md).
