@@ -84,10 +84,11 @@ TARGETS = [
     ("s11", lambda f: max(0.0, f["s11_max"] + 12.0) / 2.0),
     ("s11_corners", lambda f: max(0.0, f["s11_max_corners"] + 10.0) / 1.0),
     ("nf", lambda f: max(0.0, f["nf"] - 2.8) / 0.3),
-    # K over 0.1-10 GHz; with the ground return K tends to 1 from above as the shared 0.2 nH and
+    # K at codes 0 and 31 at every corner (and 10 at typical): 1.2 below 5 GHz, where it is the
+    # circuit's own; above 5 GHz K tends to 1 from above as the ground return's shared 0.2 nH and
     # the pads' capacitance, a nearly lossless reciprocal path, take over towards 20 GHz (design
-    # review E3: 1.10 at 10 GHz and 1.01 at 20 GHz at typical), so the margins are small
-    ("k", lambda f: max(0.0, 1.02 - f["k_min"]) / 0.02),
+    # review E3: 1.10 at 10 GHz and 1.01 at 20 GHz at typical), so the margin there is small
+    ("k", lambda f: max(0.0, 1.2 - f["k_min"]) / 0.2),
     ("k_high", lambda f: max(0.0, 1.003 - f["k_high"]) / 0.005),
     # both views of M1 and M2 (design review E7) hold S11 1 dB inside the -8 dB row at every corner
     ("s11_views", lambda f: max(0.0, f["s11_views_max"] + 9.0) / 1.0),
@@ -212,6 +213,10 @@ def analyses(corner, codes):
         for code in codes:
             lines += [f"alter Idac dc = {unit * (10 + code):.6g}", "sp lin 3 2.11e9 2.17e9",
                       f"wrdata band_c{code} S_1_1 S_2_1 S_1_2 S_2_2"]
+        for code in (0, 31):
+            lines += [f"alter Idac dc = {unit * (10 + code):.6g}", "sp dec 5 1e8 1e10",
+                      f"wrdata wide_c{code} S_1_1 S_2_1 S_1_2 S_2_2", "sp lin 6 1e10 2e10",
+                      f"wrdata high_c{code} S_1_1 S_2_1 S_1_2 S_2_2"]
         if corner == "slow_cold":
             lines += [f"alter Idac dc = {unit * 41:.6g}", OP_LINES.replace("vmarg1", "vmarg31")]
     return "\n".join(lines)
@@ -233,6 +238,35 @@ def deck_text(values, codes=(10, 0, 31), corner="typical", cpad=80e-15, wiring=N
         core=core_text(values, wiring=wiring if wiring is not None else layout_wiring(), view=view),
         lg=f"{values['lg']:.5g}", ls=f"{values['ls']:.5g}", ld=f"{values['ld']:.5g}", cpad=f"{cpad:.4g}",
         analyses=analyses(corner, codes) if view == "fingers" else device_analyses(corner))
+
+
+K_SPLIT = 5e9   # K below it is the circuit's own; above it the ground return's passive path takes over
+
+
+def stability(folder, code, corner):
+    """[(range, K min, code, frequency, corner)] of the wide and high sweeps at a code: 'low' below
+    K_SPLIT, 'high' above it."""
+    freq = np.empty(0)
+    k = np.empty(0)
+    for name in (f"wide_c{code}", f"high_c{code}"):
+        f, s = rf.read_sparams(Path(folder) / name)
+        freq, k = np.concatenate([freq, f]), np.concatenate([k, rf.rollett(f, s)[0]])
+    found = []
+    for label, mask in (("low", freq < K_SPLIT), ("high", freq >= K_SPLIT)):
+        if not mask.any():
+            raise ValueError(f"{name}: no point in the {label} range of K")
+        i = int(np.argmin(np.where(mask, k, np.inf)))
+        found.append((label, float(k[i]), code, float(freq[i]), corner))
+    return found
+
+
+def keep_lowest(figures, found, k_min, k_high):
+    label, value, code, freq, corner = found
+    if label == "low" and value < k_min:
+        k_min, figures["k_min_at"] = value, (code, freq, corner)
+    if label == "high" and value < k_high:
+        k_high, figures["k_high_at"] = value, (code, freq, corner)
+    return k_min, k_high
 
 
 def band_view(folder):
@@ -278,16 +312,11 @@ def simulate(values, folder, codes=(10, 0, 31, 3, 22), corners=SPREAD_CORNERS, w
             figures["s21_band"] = [float(x) for x in s21]
         if code in (10, 0, 31):
             freq, s = rf.read_sparams(folder / f"wide_c{code}")
-            k, delta = rf.rollett(freq, s)
-            if k.min() < k_min:
-                k_min, figures["k_min_at"] = float(k.min()), (code, float(freq[np.argmin(k)]))
+            delta = rf.rollett(freq, s)[1]
             if delta.max() > delta_max:
                 delta_max, figures["delta_max_at"] = float(delta.max()), (code, float(freq[np.argmax(delta)]))
-            freq, s = rf.read_sparams(folder / f"high_c{code}")
-            k = rf.rollett(freq, s)[0]
-            if k.min() < k_high:
-                k_high, figures["k_high_at"] = float(k.min()), (code, float(freq[np.argmin(k)]))
-    figures["k_min"], figures["delta_max"], figures["k_high"] = k_min, delta_max, k_high
+            for found in stability(folder, code, "typical"):
+                k_min, k_high = keep_lowest(figures, found, k_min, k_high)
     corner_s21 = {"typical": [figures[f"s21_c{code}"] for code in (3, 10, 22)]}
     corner_s11 = {"typical": figures["s11_max"]}
     device_s11 = {}
@@ -298,11 +327,15 @@ def simulate(values, folder, codes=(10, 0, 31, 3, 22), corners=SPREAD_CORNERS, w
         log = kit.run(deck_text(values, (10, 3, 22), corner, wiring=wiring), folder / corner, minutes=3)
         corner_s21[corner] = [float(rf.db20(band(folder / corner, code)[1, 1, 0])) for code in (3, 10, 22)]
         corner_s11[corner] = float(rf.db20(band(folder / corner, 10)[:, 0, 0]).max())
+        for code in (0, 31):
+            for found in stability(folder / corner, code, corner):
+                k_min, k_high = keep_lowest(figures, found, k_min, k_high)
         if corner == "slow_cold":
             op = kit.values(log)
             if "vmarg31" not in op or not np.isfinite(op["vmarg31"]):
                 raise kit.SpiceError("M1's margin at code 31 missing from the slow_cold run")
             figures["vds_margin_sc31"], figures["vds1_sc31"], figures["vdsat1_sc31"] = op["vmarg31"], op["vds1"], op["vdsat1"]
+    figures["k_min"], figures["delta_max"], figures["k_high"] = k_min, delta_max, k_high
     if "vds_margin_sc31" not in figures:
         raise ValueError("slow_cold is not among the corners: M1's margin at code 31 was not taken")
     figures["s21_by_corner"], figures["s11_max_by_corner"] = corner_s21, corner_s11
@@ -577,8 +610,8 @@ def main(argv=None):
         ("S11 max over the band, code 10, by corner", ", ".join(f"{c} {v:.2f}" for c, v in final["s11_max_by_corner"].items()) + " dB"),
         ("NF at 2.14 GHz, code 10 (source at 290 K)", f"{final['nf']:.2f} dB"),
         ("S11 max over the band, code 10, by corner, device view of M1 and M2", ", ".join(f"{c} {v:.2f}" for c, v in final["s11_device_by_corner"].items()) + " dB"),
-        ("K min, 0.1-10 GHz, codes 0/10/31", f"{final['k_min']:.2f} (code {final['k_min_at'][0]}, {final['k_min_at'][1] / 1e9:.2f} GHz)"),
-        ("K min, 10-20 GHz, codes 0/10/31", f"{final['k_high']:.3f} (code {final['k_high_at'][0]}, {final['k_high_at'][1] / 1e9:.2f} GHz)"),
+        ("K min, 0.1-5 GHz, codes 0/31 at every corner and 10 at typical", f"{final['k_min']:.3f} (code {final['k_min_at'][0]}, {final['k_min_at'][1] / 1e9:.2f} GHz, {final['k_min_at'][2]})"),
+        ("K min, 5-20 GHz, the same codes and corners", f"{final['k_high']:.3f} (code {final['k_high_at'][0]}, {final['k_high_at'][1] / 1e9:.2f} GHz, {final['k_high_at'][2]})"),
         ("max of abs(Delta), 0.1-10 GHz, codes 0/10/31", f"{final['delta_max']:.3f} (code {final['delta_max_at'][0]}, {final['delta_max_at'][1] / 1e9:.2f} GHz)"),
         ("core current (M1 drain), code 10", f"{final['i_core'] * 1e3:.2f} mA"),
         ("M1 gm/Id, code 10", f"{final['gm_id']:.2f} /V"),
