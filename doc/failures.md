@@ -357,3 +357,35 @@ each block. Runs named here are recorded under runs/.
     Metal5 with a vss pin on each column and M1's body tied under the ls strap. The same pins
     now read 0.20, 0.66, 0.44 and 0.41 ohm, and lna_core signs off on its rc extraction with an
     NF row (runs/extraction-rc.md).
+
+## Ground return and the two views (review E3, E7)
+
+77. **K fell towards 1 with the package's ground return.** With 0.05 ohm and 0.2 nH from vss to
+    the bench's ground in the fixture, K at typical read 1.10 at 10 GHz and 1.009 at 20 GHz at all
+    three codes: the shared inductor and the pads' capacitance make a nearly lossless reciprocal
+    path that takes over above 10 GHz, where K tends to 1 from above. The calibrated code rose by
+    5 to 6 (18 at typical, 13 at fast_hot), the return degenerating the core further. Fix: the
+    core re-sized with the return in the sizer's deck (on-chip Ls 0.4 to 0.2 nH), and the project
+    row k_stability_20ghz.
+78. **The sizer's deck read K below 1 near 13 GHz.** Its vdb and vthr were ideal sources to the
+    bench's ground: with the return they carried its bounce straight into the detector's gates
+    (K 0.9993 at 13 GHz; 1.13 at 10 GHz with the detector removed). Fix: 1 kohm in each, as the
+    fixture has them (K 1.006 at 20 GHz, lowest).
+79. **The schematic's view of M1 mismatched the input by 4 dB.** The sizer sized the input on the
+    finger-by-finger view only; as one device of 84 fingers M1 carries 79 fF less gate
+    capacitance, and S11 read -5.9 dB at fast_hot in that view (-10.2 dB finger by finger; the
+    sizer's deck with the return). Fix: the sizer evaluates both views at every corner and holds
+    S11 at -9 dB in each.
+80. **The redrawn core lost 0.8 dB of gain against the sizer's wiring table.** The first sizing
+    with the return used the wiring of c3a723d's layout; on the E2 layout (lg2 to ls 10 to 41 fF,
+    g2 to vss 50 to 70 fF) the calibrated codes were 18, 28, 24, 16 and 10 at the five corners.
+    Fix: the sizer reads its wiring from the extraction of the layout as drawn (run 2).
+81. **Run 2 sized K at typical only and lost it at the hot and fast corners.** Its core
+    (nf2 52, Ld 4.2 nH) read K 0.994, 0.973 and 0.912 at typical, fast_cold and fast_hot in the
+    whole circuit (code 31 near 1.4 GHz). Fix: K at codes 0 and 31 at every corner in the sizer,
+    1.2 below 5 GHz (run 3, from run 2's values): 1.0115 worst in the whole circuit. The sizer's
+    deck reads K in that region from 0.03 below (run 2's values) to 0.3 above (run 1's) the
+    whole circuit's, so the binding row is checked on the whole circuit.
+82. **The sizer's first run with a start point ended without its record.** A new local `start`
+    (the start chromosome) shadowed the run's start time, and the elapsed time raised TypeError
+    after the final simulation. Fix: renamed; the run was repeated.
