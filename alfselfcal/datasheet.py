@@ -194,6 +194,12 @@ def post_log(run):
     return int(codes[0]), int(best[0]) if best else None, s21
 
 
+def plain_status(status):
+    """signoff's status without its netlist words: signoff says "on the schematic" when any cell of
+    a bench is a schematic, so the datasheet names each run's extracted cells beside its table."""
+    return re.sub(r" on the (schematic|layout|extracted layout)\b", "", status)
+
+
 def netlist_of(run, cells):
     """How a bench run simulated the IP's cells, from its cells.spice."""
     text = need(Path(run) / "cells.spice").read_text()
@@ -544,9 +550,16 @@ class Sheet:
                 else:
                     worst = max(found) if "max" in row else min(found)
                     cells.append(f"{number(worst)} (worst of {len(found)})")
-            cells += [self.netlist_key(row, values) if values else "", status]
+            cells += [self.netlist_key(row, values) if values else "", plain_status(status)]
             out.append(cells)
-        return table(["row", "what", "limit"] + self.corners + ["netlist", "status"], out)
+        keys = sorted({key.strip() for cells in out for key in cells[-2].split(",") if key.strip()})
+        if len(keys) == 1:
+            # one netlist for every row: said once beside the table, not on each row
+            label = {key: label for label, key in self.netlist_keys.items()}[keys[0]]
+            return (f"Every row below was simulated on one netlist: {label}.\n\n"
+                    + table(["row", "what", "limit"] + self.corners + ["status"], [c[:-2] + c[-1:] for c in out]))
+        return ("The netlist column keys each row's netlists (listed at the end of this section).\n\n"
+                + table(["row", "what", "limit"] + self.corners + ["netlist", "status"], out))
 
     # ---- sections
     def design(self):
@@ -652,13 +665,16 @@ class Sheet:
                 limit, verdict = status.get(row.get("about", ""), ("", "not in table.md"))
                 drawn.append([f"{name}: {row['name']}", row.get("about", ""), f"{limit} {row.get('unit', '')}".strip()]
                              + [number(found[c].value) if c in found else "" for c in self.corners]
-                             + [verdict])
+                             + [plain_status(verdict)])
         if drawn:
-            out += ["The drawn cells' own sign-off runs (kind analog, DRC, LVS and extraction) hold one row "
-                    f"each, listed below from {shown(self.signoff_dir)}.", "",
+            out += ["The drawn cells' own sign-off runs (kind analog, DRC, LVS and extraction) hold the rows "
+                    f"below, from {shown(self.signoff_dir)}. Each runs on its cell's own extraction alone: "
+                    "lna_core's with wire resistance, bias_dac's capacitance only, each unit its own instance.", "",
                     table(["row", "what", "limit"] + self.corners + ["status"], drawn), ""]
-        out += ["The netlist keys of the tables above read as follows. Each key comes from the cells.spice "
-                "of the bench runs that gave the row's figures. The status column is the sign-off's own word.", "",
+        out += ["The netlists of the tables above read as follows. Each comes from the cells.spice of the "
+                "bench runs that gave the row's figures. The status column is the sign-off's word, less its "
+                "\"on the schematic\", which signoff says of a bench when any one of its cells is a schematic: "
+                "the netlists below say which cells each run took extracted.", "",
                 table(["key", "netlist"], [[key, label] for label, key in self.netlist_keys.items()])]
         return "\n".join(out)
 
