@@ -26,7 +26,7 @@ venv: .venv/.done
 	touch $@
 
 # ---- sizing, benches and calibration
-size: venv
+size: venv layout extracted
 	$(PYTHON) -m alfselfcal.sizer
 
 bench: venv rtl layout extracted

@@ -19,14 +19,15 @@ StrongARM latch tell a successive-approximation state machine whether the gain i
                  (mirror, 5-bit DAC) (kit bufs) (Icarus,    (StrongARM)  (R-loaded) (PMOS det, ref)
                                                  d_cosim)
  vdd: 1 nH and 0.1 ohm of package into 20 pF of MIM and a damped 20 pF leg (ip/decap.sp)
+ vss: 0.05 ohm and 0.2 nH of package ground return to the board, shared by both ports and the supply
 ```
 
 The blocks are listed below with the form in which the sign-off simulates them.
 
 | block | file | what it is | simulated as |
 |---|---|---|---|
-| lna_core | ip/lna_core.sp, layout/lna_core.py | M1 (84 fingers of 2 um) and M2 (120 of 5 um) cascode, input L-section, bias feed, cascode-gate bypass, tank Rt and Ct, output tap; values from the sizer (runs/size.md) | extracted layout |
-| bias_dac | ip/bias_dac.sp, layout/bias_dac.py | PTAT iref mirrored into iref x (10 + code), steered into the replica diode that biases M1; vbn and vbp for the comparator chain | extracted layout |
+| lna_core | ip/lna_core.sp, layout/lna_core.py | M1 (80 fingers of 2 um) and M2 (46 of 5 um) cascode, input L-section, bias feed, cascode-gate bypass, tank Rt and Ct, output tap; values from the sizer with the package's ground return and both views of M1 and M2 (runs/size.md); gate and bypass entries on via arrays and straps | extracted layout (capacitance only in the whole circuit, with wire resistance in its own sign-off) |
+| bias_dac | ip/bias_dac.sp, layout/bias_dac.py | PTAT iref mirrored into iref x (10 + code), steered into the replica diode that biases M1 (drawn like M1's fingers, with dummies); vbn and vbp for the comparator chain | extracted layout |
 | peak_det | ip/peak_det.sp | PMOS follower detector AC-coupled from rfout, ratioed replica | schematic |
 | preamp | ip/preamp.sp | NMOS pair, gain about 10, pole below 2 ns | schematic |
 | sa_latch | ip/sa_latch.sp | StrongARM deciding on clk's falling edge, set-reset stage holding q | schematic |
@@ -146,10 +147,12 @@ The Makefile's targets are the user's verbs, listed in the following table.
 
 | target | what it does |
 |---|---|
-| `make size` | the sizer (genetic search, then Levenberg-Marquardt) over the five corners; about 40 minutes on 3 workers; writes ip/lna_core.sp and runs/size.md |
+| `make size` | the sizer (genetic search, then Levenberg-Marquardt) over the five corners, on the drawn core's extracted wiring, with the package's ground return and both views of M1 and M2; about 40 minutes on 4 workers; writes ip/lna_core.sp and runs/size.md (needs `make extracted`) |
 | `make bench CORNER=...` | S-parameters, Rollett K, NF and IIP3 at one corner |
 | `make calibrate CORNER=...` | start-up calibration on transistors; prints the final code |
 | `make layout`, `make extracted` | GDS of the drawn cells into build/gds/, and their extracted netlists with equal fingers merged |
+| `make match-views` | the sparam bench at the five corners with the core's fingers as m copies (the sign-off's view) and as one device of ng fingers (the schematic's view); runs/match-views.md, about 10 minutes on 3 cores |
+| `make extraction-rc` | the whole circuit's sparam and noise at typical and fast_hot on the core's capacitance-only and resistance extractions (runs/extraction-rc.md; about an hour on 2 cores) |
 | `make crossings` | the cal and offset benches at the four crossings of benches/crossings.toml |
 | `make mismatch-slow` | the cal bench's 10 fixed-seed samples at slow_cold (the row cal_code_mismatch_slow alone) |
 | `make mismatch-slow-hot` | after `make model-mismatch`: the cal bench's 10 fixed-seed samples at slow_hot, set against the model's draws there, which take no term from them (runs/mismatch-slow-hot.md; not run yet) |
@@ -167,8 +170,9 @@ The Makefile's targets are the user's verbs, listed in the following table.
 ## 5. Where things are
 
 - `ip/`: the blocks and the top (ip/alfselfcal.sp), `rtl/`: the logic
-- `layout/`: one klayout.db script a drawn cell, the finger merge, the own measure of LU.b and
-  wide-line spacing (rules.py)
+- `layout/`: one klayout.db script a drawn cell, the finger merge (and its device view), the own
+  measure of LU.b, wide-line spacing and current density (rules.py, current.py), the pin-to-device
+  resistance of an rc extraction (netres.py)
 - `benches/`: the sign-off benches; block benches in `benches/blocks/`, recorded runs' decks in
   `benches/runs/`
 - `alfselfcal/`: the sizer, the post scripts and measurements, the block-bench runner, the IIP3
