@@ -7,7 +7,10 @@ minutes where the rc netlist's takes 18. This record shows what the layout repai
 the core's series resistance and sets the two netlists side by side, on the core alone and in
 the whole circuit. Every run was made on 2026-12-25 with ngspice-45, with at most two ngspice
 processes at once, on the layout of commit 8551aa1 (layout/lna_core.py) unless it names c3a723d,
-the layout before the repair.
+the layout before the repair. Sections 2 and 3 were renewed on the core re-sized with the ground
+return (commit 90687b9: M1 80 fingers, M2 46, the values of runs/size.md), where the pins read
+rfin 0.204, lg2 0.679, ls 0.186, g2 0.817 and vss 0.410 ohm (build/extraction-rc/netres.md of that
+commit, `make extraction-rc`).
 
 ## 1. Series resistance
 
@@ -52,92 +55,75 @@ rules for Magic.
 ## 2. The core alone
 
 The core bench (benches/lna_core_ac.sp: coils, pads and ESD, the bias at code 10, vss returned
-to the bench's ground through 0.2 nH and 0.05 ohm) was run on both extractions at the five
-corners at 11:29:
+to the bench's ground through 0.2 nH and 0.05 ohm) was run on both extractions of 90687b9's
+layout at the five corners, 2026-12-25 14:17 UTC, ngspice-45:
 
-    signoff sim signoff/lna_core.toml core_ac -D parasitics=c  --out build/extraction-rc/core-c  -j 1
-    signoff sim signoff/lna_core.toml core_ac -D parasitics=rc --out build/extraction-rc/core-rc -j 1
+    signoff sim signoff/lna_core.toml core_ac -D parasitics=c --out build/extraction-rc/core-c -j 2
+    signoff sim signoff/lna_core.toml core_ac --out build/extraction-rc/core-rc -j 2
+
+Figures from each run's log (NF the core_nf row, S21 at 2.14 GHz, current of the core).
 
 | corner | NF c (dB) | NF rc (dB) | rc - c | S21 c (dB) | S21 rc (dB) | rc - c | S11 rc (dB) | current rc (mA) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 2.301 | 2.334 | +0.033 | 12.339 | 12.246 | -0.093 | -16.160 | 4.320 |
-| slow_cold | 1.910 | 1.940 | +0.030 | 11.282 | 11.192 | -0.090 | -22.445 | 3.004 |
-| slow_hot | 2.839 | 2.878 | +0.038 | 12.225 | 12.127 | -0.098 | -20.100 | 5.290 |
-| fast_cold | 1.918 | 1.948 | +0.030 | 12.125 | 12.040 | -0.085 | -13.162 | 3.663 |
-| fast_hot | 2.871 | 2.909 | +0.038 | 13.052 | 12.959 | -0.093 | -11.754 | 6.352 |
+| typical | 2.347 | 2.382 | +0.035 | 12.535 | 12.433 | -0.102 | -24.18 | 4.050 |
+| slow_cold | 1.957 | 1.988 | +0.031 | 11.140 | 11.042 | -0.098 | -15.48 | 2.814 |
+| slow_hot | 2.910 | 2.951 | +0.040 | 12.245 | 12.138 | -0.107 | -17.22 | 4.926 |
+| fast_cold | 1.951 | 1.982 | +0.031 | 12.427 | 12.334 | -0.093 | -17.82 | 3.451 |
+| fast_hot | 2.920 | 2.960 | +0.040 | 13.587 | 13.483 | -0.103 | -16.30 | 5.971 |
 
-The same bench on c3a723d's layout (at 10:52, through a scratch copy of the configuration with
-parasitics as a variable) read NF 2.280 dB (c) against 2.686 dB (rc) at typical and 2.863
-against 3.343 dB at fast_hot, and S21 0.40 and 0.38 dB lower with resistance. Without the ground
-return it read 2.292 against 2.701 dB and 2.883 against 3.365 dB, the review's case.
-
-The repair moved the capacitance-only core too. Its wiring took lg2 to ls from 10 fF to 41 fF
-(lg2's bar and posts lie over and beside the ls ribbons), in parallel with Cex's 200 fF, and g2
-to vss from 50 to 76 fF (build/extracted/lna_core.merged.spice of each layout). At typical S11
-went from -12.49 to -16.10 dB, S21 from 12.67 to 12.34 dB and NF from 2.280 to 2.301 dB (c, with
-the ground return).
+On the layout of 8551aa1 with c3a723d's core values the same bench read +0.030 to +0.038 dB of
+NF and -0.085 to -0.098 dB of S21; on c3a723d's layout NF 2.280 dB (c) against 2.686 dB (rc) at
+typical and 2.863 against 3.343 dB at fast_hot, S21 0.40 and 0.38 dB lower with resistance (at
+10:52, through a scratch copy of the configuration with parasitics as a variable; without the
+ground return 2.292 against 2.701 dB and 2.883 against 3.365 dB, the review's case).
 
 ## 3. The whole circuit
 
-The whole circuit's sparam and noise benches ran at typical and fast_hot, each calibrating
-itself first, on the merged c-only core and on the rc core unmerged (finger by finger, nets
-split into sub-nodes). bias_dac was its merged extraction in both, and the detector chain its
-schematic.
-
-| run | command | time (UTC) |
-|---|---|---|
-| W1 | `signoff sim signoff/alfselfcal.toml sparam noise --corner typical,fast_hot --samples 0 -j 1 --out build/extraction-rc/c` | 11:18 to 11:27 |
-| W2 | `signoff sim signoff/alfselfcal.toml sparam --corner typical --samples 0 -D lna_core_netlist=build/extraction-rc/lna_core.rc.spice --out build/extraction-rc/rc-sparam-typical` | 11:18 to 11:37 |
-| W3 | `signoff sim signoff/alfselfcal.toml noise --corner typical,fast_hot --samples 0 -j 1 -D lna_core_netlist=build/extraction-rc/lna_core.rc.spice --out build/extraction-rc/rc-noise` | 11:35 to 12:15 |
-| W4 | `signoff sim benches/extraction-rc.toml sparam --corner fast_hot --samples 0 -j 1 -D lna_core_netlist=build/extraction-rc/lna_core.rc.spice --out build/extraction-rc/rc-sparam-fast_hot-p3` | 11:59 to 12:33 |
-| W5 | `signoff sim benches/extraction-rc.toml noise --corner fast_hot --samples 0 -j 1 -D lna_core_netlist=build/extraction-rc/lna_core.rc.spice --out build/extraction-rc/rc-noise-fast_hot-p3` | 12:16 to 12:50 |
-
-build/extraction-rc/lna_core.rc.spice is a copy of build/extracted/lna_core.spice of 8551aa1. W2
-timed one rc calibration transient: 18.0 minutes (the run started at 11:18:34 and the
-transient's data was written at 11:36:36), against about 2 minutes for W1's at typical. W3 was
-started at 11:35, when W2 had run 17 minutes. At fast_hot the rc runs took longer: a first
-sparam run there (signoff/alfselfcal.toml, 11:37 to 11:57) and W3's noise run stopped at the
-benches' 20-minute time-out with no figures, so W4 and W5 ran them again under
-benches/extraction-rc.toml, which includes the sign-off configuration and triples its time-outs
-(W1 ran under the sign-off configuration, which differs only in them). W4 took 34.0 minutes.
-`make extraction-rc` runs the same benches under that file, c first and rc second, each with -j
-2; it was not run as a whole here. The table is the output of `.venv/bin/python -m
-alfselfcal.extraction_rc build/extraction-rc/c build/extraction-rc/rc`, where build/extraction-
-rc/rc links the rc run folders of W2 to W5.
+`make extraction-rc` on commit 90687b9 (2026-12-25, 13:50 to 14:12 UTC, -j 2, while CI's
+clean-clone run shared the machine): the whole circuit's sparam and noise benches at typical and
+fast_hot, each calibrating itself first, under benches/extraction-rc.toml (the sign-off
+configuration with tripled time-outs), on the merged c-only core and on the rc core unmerged
+(finger by finger, nets split into sub-nodes); bias_dac its merged extraction in both, the
+detector chain its schematic. The rc runs of the re-sized core (46 M2 fingers against 120) took
+about 8 minutes a bench. The table is the output of `.venv/bin/python -m alfselfcal.extraction_rc
+build/extraction-rc/c build/extraction-rc/rc`.
 
 | corner | figure | c (merged) | rc | rc - c |
 |---|---|---|---|---|
-| typical | code | 16 | 17 | 1 |
-| typical | S21 lowest in band (dB) | 12.890 | 12.896 | 0.007 |
-| typical | S21 highest in band (dB) | 13.286 | 13.292 | 0.006 |
-| typical | S11 worst in band (dB) | -17.788 | -17.738 | 0.050 |
-| typical | Rollett K, least | 3.089 | 3.142 | 0.053 |
-| typical | abs(Delta), greatest | 0.9334 | 0.9331 | -0.0003 |
-| typical | code (noise) | 16 | 17 | 1 |
-| typical | NF at 2.14 GHz (dB) | 2.599 | 2.617 | 0.018 |
-| fast_hot | code | 10 | 11 | 1 |
-| fast_hot | S21 lowest in band (dB) | 13.003 | 13.032 | 0.029 |
-| fast_hot | S21 highest in band (dB) | 13.303 | 13.332 | 0.029 |
-| fast_hot | S11 worst in band (dB) | -12.885 | -12.880 | 0.005 |
-| fast_hot | Rollett K, least | 2.642 | 2.684 | 0.042 |
-| fast_hot | abs(Delta), greatest | 0.9367 | 0.9364 | -0.0003 |
-| fast_hot | code (noise) | 10 | 11 | 1 |
-| fast_hot | NF at 2.14 GHz (dB) | 3.317 | 3.336 | 0.019 |
+| typical | code | 12 | 12 | 0 |
+| typical | S21 lowest in band (dB) | 13.155 | 13.050 | -0.106 |
+| typical | S21 highest in band (dB) | 13.536 | 13.425 | -0.111 |
+| typical | S11 worst in band (dB) | -17.367 | -17.466 | -0.100 |
+| typical | Rollett K, least | 1.089 | 1.119 | 0.029 |
+| typical | abs(Delta), greatest | 0.9450 | 0.9450 | 0.0000 |
+| typical | code (noise) | 12 | 12 | 0 |
+| typical | NF at 2.14 GHz (dB) | 2.614 | 2.640 | 0.026 |
+| fast_hot | code | 5 | 6 | 1 |
+| fast_hot | S21 lowest in band (dB) | 13.095 | 13.216 | 0.122 |
+| fast_hot | S21 highest in band (dB) | 13.380 | 13.501 | 0.121 |
+| fast_hot | S11 worst in band (dB) | -21.500 | -21.940 | -0.440 |
+| fast_hot | Rollett K, least | 1.012 | 1.036 | 0.024 |
+| fast_hot | abs(Delta), greatest | 0.9461 | 0.9461 | 0.0000 |
+| fast_hot | code (noise) | 5 | 6 | 1 |
+| fast_hot | NF at 2.14 GHz (dB) | 3.335 | 3.353 | 0.018 |
 
-largest NF or S21 difference: 0.029 dB, within 0.1 dB
+largest NF or S21 difference: 0.122 dB, outside 0.1 dB
+
+The first cut of this section (c3a723d's core values, no ground return in the fixture, W1 to W5
+at 11:18 to 12:50) read NF +0.018 and +0.019 dB and S21 +0.007 and +0.029 dB, the rc core one
+code higher at both corners.
 
 ## 4. Reading
 
-The merged c-only core stays within 0.1 dB of the rc core in the whole circuit: NF 0.018 dB
-higher on rc at typical and 0.019 dB at fast_hot, S21 0.007 and 0.029 dB, S11, K and |Delta|
-within 0.05 dB, 0.06 and 0.0003. The rc core calibrates one code higher at both corners (17
-against 16, 11 against 10), which fits ls's resistance lowering M1's current at a given code
-(section 1), so the S21 figures compare two codes that reach the same gain. The core alone at
-the fixed nominal bias, where no calibration hides it, reads 0.03-0.04 dB more NF and 0.08-0.10
-dB less S21 with resistance at the five corners; the scaled runs of section 1 put 0.062 dB of
-that S21 on ls, then 0.016 dB on rfin and 0.014 dB on lg2.
-
-What still carries resistance is ls (0.18 ohm, by section 1's estimate mostly the source strips'
-own contacts and Via1 cuts), lg2 (0.66 ohm) and rfin (0.20 ohm). The whole circuit's sign-off
-may keep the merged c-only core on this record; a re-drawn or re-sized core needs the record
-made again (`make extraction-rc`).
+NF holds: the rc core reads 0.026 dB (typical) and 0.018 dB (fast_hot) more in the whole circuit,
+0.03-0.04 dB on the core alone. S21 does not hold within 0.1 dB. At typical both netlists choose
+code 12 and the rc core's band lies 0.106-0.111 dB lower: the core alone at a fixed bias reads
+0.09-0.11 dB lower with resistance at every corner, most of it ls's 0.19 ohm in M1's sources,
+which lowers M1's current by 0.8 % (4.050 against 4.083 mA at typical), and the calibration
+absorbs it only to within a code step (0.12-0.23 dB). At fast_hot the rc core chooses code 6
+against 5 and its band lies 0.12 dB higher, the code step's share. So the capacitance-only
+netlist does not stay within 0.1 dB of S21, by 0.006-0.022 dB; the whole circuit's sign-off
+keeps it all the same, because the rc netlist's calibration transient takes about 8 minutes
+against 2 and CI's 30 minutes can't hold the calibrating benches on it. That stands open in
+signoff/pending (rc_whole_circuit). What still carries resistance is ls (0.19 ohm, mostly the
+source strips' own contacts and Via1 cuts, section 1), lg2 (0.68 ohm) and rfin (0.20 ohm).
