@@ -252,17 +252,35 @@ The table holds every finding in the order in which it was raised.
      - The signed-off netlist carries no resistance: the core extracted with it reads NF 0.41 dB
        and S21 about 0.5 dB worse.
      - Serious
-     - Stacks and straps in the layout, lna_core signed off with resistance.
-     - None yet.
-     - Open (next issue)
+     - M1's gate strapped on Metal2 and taken up to a TopMetal1/TopMetal2 bar by four posts of
+       cut arrays along the row (ls crossing on Metal3-Metal5 ribbons between them); rfin onto
+       Cdc's plate through 81 TopVia1 and 16 TopVia2 cuts; M2's gate strap stacked to TopMetal2;
+       the vss ring strapped to Metal5 with a vss pin on each column; M1's body tied under the ls
+       strap. Pin to devices (layout/netres.py): rfin to Cdc 3.49 to 0.20 ohm, lg2 to M1's gates
+       7.29 to 0.66 ohm, g2 to Cg2 11.7 to 0.44 ohm, vss to the bottom plates 1.65 to 0.41 ohm.
+       lna_core signs off on its extraction with resistance, with the row core_nf (at most
+       4.0 dB); the whole circuit keeps the merged capacitance-only core, which the record shows
+       within 0.1 dB.
+     - Sign-off lna_core (core_s11, core_nf on the rc extraction): core_nf 2.38 dB at typical, 2.96 dB worst (fast_hot), core_s11 -24.18 dB at typical, -15.48 dB worst (slow_cold), clean-clone CI run of 90687b9; on the core alone resistance adds 0.03-0.04 dB of NF and takes 0.09-0.11 dB of S21.
+       runs/extraction-rc.md (``make extraction-rc``): in the whole circuit NF +0.026 dB (typical) and +0.018 dB (fast_hot); S21 -0.106 to -0.111 dB at typical at the same code, +0.12 dB at fast_hot one code apart.
+     - Fixed in the layout and in lna_core's sign-off. The whole circuit keeps the capacitance-only core although S21 lies 0.006-0.022 dB beyond the 0.1 dB: the rc netlist's calibration transient takes about 8 minutes against 2 (signoff/pending rc_whole_circuit)
    * - E3
      - Stability is judged on an ideal ground: with 0.2 nH of return K is 1.08 at 10 GHz and
        falling.
      - Serious
-     - The package's ground return in every bench's fixture, the core re-sized with it, K to
-       20 GHz as a project row.
-     - runs/ground-return.md (the finding's own run).
-     - Open (next issue)
+     - The fixture returns vss to the bench's ground through 0.05 ohm and 0.2 nH in every
+       calibrating bench (and the model's core decks and the sizer's deck). K then tends to 1
+       from above towards 20 GHz (1.009 at 20 GHz at typical before the re-size): the shared
+       inductor and the pads' capacitance are a nearly lossless reciprocal path. The core was
+       re-sized with the return (``python -m alfselfcal.sizer --workers 4 --start``, runs/size.md:
+       Ls 0.4 to 0.2 nH, the bond taking the rest), with K held at 1.2 below 5 GHz at codes 0
+       and 31 at every corner. The sparam bench sweeps 10-20 GHz at codes 0, 31 and the
+       calibrated code for the project row k_stability_20ghz (above 1); the binding K row keeps
+       0.1-10 GHz. The sizer's deck feeds vdb and vthr through 1 kohm as the fixture does: as
+       ideal sources they carried the return's bounce into the detector and read K 0.9993.
+     - Sign-off k_stability_20ghz: 1.0084 (slow_hot) to 1.0139 (fast_cold), clean-clone CI run of 90687b9; k_stability (0.1-10 GHz): 1.0115 (fast_hot, code 31 near 1.4 GHz) to 1.120.
+       runs/ground-return.md (the finding's own run, before the return entered the fixture).
+     - Fixed: K above 1 to 20 GHz with the return at every corner; the margins are small, and the sizer's own 1.2 below 5 GHz is missed (signoff/pending sizer_k_target)
    * - E4
      - The model's 5000 draws a corner put 12 beyond 6 LSB at slow_hot and one at fast_hot,
        where no transistor sample runs; the model's offset term came from 10 offset-bench
@@ -280,41 +298,65 @@ The table holds every finding in the order in which it was raised.
        beyond 6 LSB at slow_hot and 2 at fast_hot; the 10 slow_hot transistor samples land 0-1
        LSB from the best code, the model's mean there 1.18 LSB. The offset runs were made with
        the offset bench's 15-step search of that commit (12 steps, 29 uV, since). fast_hot has
-       no transistor samples
+       no transistor samples. These draws and samples are of c3a723d's core, before the ground
+       return and the re-size, and were not renewed
    * - E5
      - The DAC's vdd spine and its vb and dump cuts exceed electromigration ratings.
      - Serious
-     - Widths and cut arrays, and an own current-density figure in the layout rules.
-     - None yet.
-     - Open (next issue)
+     - A 2 um Metal4 strap over the vdd spine with a Via3 at each row; 0.8 um Metal3 spines and
+       0.6 um Metal2 tracks for vb and dump with Via2 arrays of four and six; two-cut stacks on
+       the substrate ties' vss. layout/current.py, called by layout/rules.py, judges every wire
+       and cut of the DAC's vdd, vb, dump and vss and the core's ld and ls: nets and their metal
+       from the GDS (KLayout's net extraction, a resistor network of each net's metal and cuts),
+       currents from the bias law at 125 C (iref 13.27 uA; vdd 51 units, vb at code 31, dump at
+       code 0, the core at M1's width over the replica's, both read from the GDS), ratings from
+       table 2.15 of the kit's process specification. The kit rates current density at 105 C
+       only (11 years) and gives no derating to 125 C: the row compares 125 C currents with the
+       105 C ratings, which is stated in the row.
+     - Project row layout_current_density (at most 1): 0.755, the DAC's vss at XMD's source strip (clean-clone CI run of 90687b9). Planted fault dac_single_via2
+       (single Via2 cuts back at the vb and dump junctions): caught, 1.360 on the patched copy.
+       The measure on c3a723d's layout read 1.128 (vdd), 1.360 (vb) and 1.028 (dump).
+     - Fixed (against the kit's 105 C ratings)
    * - E6
      - The replica diode's fingers are not drawn like M1's (no dummies, 2.3 um active).
      - Moderate
-     - Dummies at M1's pitch and orientation.
-     - None yet.
-     - Open (next issue)
+     - XMD and XMDD drawn with M1's finger (2 um x 0.13 um), pitch (0.51 um) and orientation, a
+       shorted dummy at each end and source strips at both ends. M1's middle fingers still have
+       more diffusion on each side than the replica's four; no model here sees that.
+     - DRC and LVS of ``signoff run signoff/bias_dac.toml`` (the shorted dummies dropped);
+       ``make calibrate`` at typical on the redrawn DAC chose the same code (13) as before, at
+       c3a723d's core. No simulated figure can show the geometry's effect.
+     - Fixed (drawn); the effect itself is not modelled
    * - E7
      - M1 written as one 84-finger device carries 79 fF less gate capacitance than finger by
        finger: S11 at fast_hot -10.05 dB in one view, -7.19 dB in the other.
      - Serious
-     - Centre the match so that both views hold -8 dB at every corner.
-     - None yet.
-     - Open (next issue)
+     - The sizer evaluates both views at every corner (the fingers as m copies, as extracted, and
+       as one device of ng fingers, as the schematic writes them) and holds S11 at -9 dB in
+       each; its wiring comes from the extraction (E8). layout/merge.py writes the device view
+       of the extraction (``--view device``), which ``-D lna_core_netlist=`` selects.
+     - runs/match-views.md (``make match-views``): S11 worst -13.34 dB in the sign-off's view (slow_cold) and -8.25 dB in the device view (fast_hot, code 1), -8.98 dB at fast_cold; the device view calibrates 8 to 11 codes lower, its gain higher at each code.
+     - Fixed: both views hold -8 dB at every corner (the device view by 0.25 dB at fast_hot)
    * - E8
      - Small repairs: decoupling MIMs above the kit's largest; the sizer's model of the drawn
        core with 72 M2 fingers where 120 are drawn; a pending row that blamed the tool for
        ``signoff sim --corner`` doing what its help says.
      - Moderate
-     - The pending row tool_sim_corner_rows is removed. The MIMs and the sizer's model: not
-       yet.
-     - signoff/pending.
-     - Tool row fixed; the rest open (next issue)
+     - Each 82 x 82 um MIM of ip/decap.sp is two of 57.97 um (3360 um2 each, within MIM.g's
+       5625 um2; 40.400 pF against 40.396 pF at typical in an AC check). The sizer reads the
+       drawn core's wiring from the merged extraction (node pairs of 3 fF or more between the
+       core's named nets) instead of a table from a 72-finger M2. The pending row
+       tool_sim_corner_rows is removed.
+     - runs/size.md (its wiring table); signoff/pending.
+     - Fixed
    * - E9
      - The DAC's DNL row is judged on the nominal extracted DAC only.
      - Moderate
-     - Mismatch samples on the drawn DAC's row.
-     - None yet.
-     - Open (next issue)
+     - The row dac_dnl_mismatch: 10 fixed-seed samples at every corner on the extracted DAC,
+       where each unit source, mirror unit and diode finger is its own instance and takes its
+       own draw; the nominal row dac_dnl stays.
+     - Sign-off bias_dac, dac_dnl_mismatch: worst samples 0.159 (typical), 0.208 (slow_cold), 0.121 (slow_hot), 0.201 (fast_cold) and 0.118 LSB (fast_hot), `signoff run signoff/bias_dac.toml` after the corners were added (the clean-clone CI run of 90687b9 drew its samples at typical alone, 0.159 LSB).
+     - Fixed
    * - E10
      - CI took 4805 s on an 8-core machine (spec 2829 s, the model fault's five corners one
        after another), against the 30-minute aim; a 2-core CI machine would not finish.
