@@ -42,83 +42,86 @@ The drawn cells are shown below (PNG from doc/layout_lna_core.py and doc/layout_
 ## 2. Results
 
 Every figure below comes from the whole `signoff run` of each configuration in `.ci/run` on a
-clean clone with an empty HOME (2026-12-25, commit 09dec94), unless the row says otherwise.
-lna_core and bias_dac were simulated on their extracted layouts (equal fingers merged), and
-peak_det, preamp and sa_latch on schematic transistors with estimated wire loads. All five
-corners were run (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each
-bench at the code that the circuit chose in its own calibration transient. The model's rows
-compare the model, fitted from block runs at each corner, with the whole circuit on transistors
-in the same run, or hold the model's own code. Note that signoff labels every figure of a bench
-that holds any schematic cell "on the schematic". That run (27 minutes on 8 cores, 5.4
-of them the six planted faults) ended SIGNOFF PASS for alfselfcal, lna_core and bias_dac. The
-project's own budgets and review runs that stay open are listed in signoff/pending.
+clean clone with an empty HOME (2026-12-25, commit 90687b9), unless the row says otherwise.
+Which cells each run extracted: lna_core and bias_dac were simulated on their extracted layouts
+(capacitance only, equal fingers merged) and peak_det, preamp and sa_latch on schematic
+transistors with estimated wire loads; signoff calls such a bench "on the schematic" because
+one of its cells is a schematic. lna_core's own sign-off runs on its extraction with wire
+resistance, bias_dac's on its own extraction with each unit its own instance. All five corners
+were run (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each bench
+at the code that the circuit chose in its own calibration transient, with the package's supply
+feed (1 nH, 0.1 ohm) and ground return (0.2 nH, 0.05 ohm) in the fixture. That run (1636 s, 27.3
+minutes on 8 cores, 313 s of them the seven planted faults; `make extraction-rc`'s two ngspice
+processes shared the machine during most of it) ended SIGNOFF PASS for alfselfcal, lna_core and
+bias_dac. The project's own budgets and review runs that stay open are listed in
+signoff/pending.
 
 The calibrating benches integrate with the trapezoidal rule at reltol 1e-5 and a 10 ps largest
-step. At that setting the chosen codes at the five corners equal those of a gear 2 ps reference,
-and every decision margin lies within 0.11 mV of the reference's (runs/convergence.md). The
-detector threshold is centred over the five corners (runs/threshold-centring.md), so the codes
-land on both sides of the sweep's best.
+step (runs/convergence.md, a study of the previous core without the ground return, not
+renewed). The detector threshold is centred over the five corners (runs/threshold-centring.md).
 
 | row | limit | typical | worst over corners (where) | status |
 |---|---|---|---|---|
-| S21 lowest in band, calibrated | >= 11.5 dB | 12.96 dB | 12.43 dB (slow_cold) | met |
-| S21 highest in band, calibrated | <= 14.5 dB | 13.26 dB | 13.26 dB (typical) | met |
-| S11 worst in band | <= -8 dB | -13.46 dB | -10.05 dB (fast_hot) | met |
-| NF at 2.14 GHz (.noise, source at 290 K) | <= 4.5 dB | 2.60 dB | 3.33 dB (fast_hot) | met |
-| IIP3, two tones of -40 dBm at 2.13/2.15 GHz at the calibrated code, strobe stopped | >= -12 dBm | -4.02 dBm | -5.99 dBm (fast_cold) | met |
-| Rollett K, 0.1-10 GHz, codes 0, 31, calibrated | > 1 | 3.08 | 2.63 (fast_hot) | met |
-| abs(Delta), same | < 1 | 0.933 | 0.937 (fast_cold) | met |
+| S21 lowest in band, calibrated | >= 11.5 dB | 13.16 dB | 12.67 dB (slow_cold) | met |
+| S21 highest in band, calibrated | <= 14.5 dB | 13.54 dB | 13.54 dB (typical) | met |
+| S11 worst in band | <= -8 dB | -17.37 dB | -13.34 dB (slow_cold) | met |
+| NF at 2.14 GHz (.noise, source at 290 K) | <= 4.5 dB | 2.61 dB | 3.34 dB (fast_hot) | met |
+| IIP3, two tones of -40 dBm at 2.13/2.15 GHz at the calibrated code, strobe stopped | >= -12 dBm | -2.84 dBm | -5.06 dBm (slow_cold) | met |
+| Rollett K, 0.1-10 GHz, codes 0, 31, calibrated | > 1 | 1.090 | 1.012 (fast_hot) | met |
+| Rollett K, 10-20 GHz, same codes, with the ground return (project row) | > 1 | 1.011 | 1.008 (slow_hot) | met |
+| abs(Delta), 0.1-10 GHz | < 1 | 0.945 | 0.947 (fast_cold) | met |
 | calibration time after release | <= 500 ns | 303.14 ns | 303.25 ns (slow_cold) | met |
-| calibrated code against the sweep's best | <= 6 LSB | 1 LSB | 3 LSB (slow_cold) | met |
-| same, 10 mismatch samples at typical | <= 6 LSB, <= 500 ns | 0-3 LSB, 303.15 ns | 3 LSB | met |
-| power after calibration, 1.2 V 27 C | <= 13 mW | 6.96 mW | (typical only) | met |
+| calibrated code against the sweep's best | <= 6 LSB | 2 LSB | 2 LSB (typical) | met |
+| same, 10 mismatch samples at typical | <= 6 LSB, <= 500 ns | 1-3 LSB, 303.15 ns | 3 LSB | met |
+| power after calibration, 1.2 V 27 C | <= 13 mW | 6.37 mW | (typical only) | met |
 | offset sigma, 30 samples at typical | <= 0.7 mV | 0.511 mV | (typical only) | met |
-| function: band-centre S21 at the chosen code | 11.5-14.5 dB | 13.12 dB | 12.64 dB (slow_cold) | met |
+| function: band-centre S21 at the chosen code | 11.5-14.5 dB | 13.36 dB | 12.90 dB (slow_cold) | met |
 | decision errors (project row) | 0 | 0 | 0 | met |
 | offset trip point with no RF (project row) | -21.6 to -9.0 mV | -14.47 mV | -19.48 mV (slow_hot), -11.04 mV (slow_cold) | met |
 | offset sigma, 10 samples at each corner (project row) | <= 0.7 mV | 0.586 mV | 0.694 mV (fast_hot) | met |
-| LU.b, own measure on both drawn cells | <= 20 um | 8.0 um | | met |
+| calibrated code error, 10 mismatch samples at slow_cold (project row) | <= 6 LSB | | 2 LSB (0-2) | met |
+| LU.b, own measure on both drawn cells | <= 20 um | 9.2 um | | met |
 | wide-line spacing, own measure | 0 | 0 | | met |
-| planted faults (layout ties, preamp load, preamp inputs swapped, SAR clear, latch input pair, replica bleed) | caught | 6 of 6 | | met |
-| lna_core alone: S11 at nominal bias, extracted (`signoff run signoff/lna_core.toml`) | <= -8 dB | -14.21 dB | -10.64 dB (fast_hot) | met; DRC and LVS clean |
+| current density at 125 C against the kit's ratings (given at 105 C), own measure (project row) | <= 1 | 0.755 (the DAC's vss) | | met |
+| planted faults (layout ties, DAC single Via2 cuts, preamp load, preamp inputs swapped, SAR clear, latch input pair, replica bleed) | caught | 7 of 7 | | met |
+| lna_core alone: S11 at nominal bias, extracted with wire resistance (`signoff run signoff/lna_core.toml`) | <= -8 dB | -24.18 dB | -15.48 dB (slow_cold) | met; DRC and LVS clean |
+| lna_core alone: NF at 2.14 GHz, same | <= 4.0 dB | 2.38 dB | 2.96 dB (fast_hot) | met |
 | bias_dac alone: DNL over 32 codes, extracted (`signoff run signoff/bias_dac.toml`) | <= 0.5 LSB | 0.036 LSB | 0.054 LSB (fast_hot) | met; DRC and LVS clean |
-| model against transistors, calibrated S21 (model bench) | <= 0.5 dB | 0.149 dB | 0.159 dB (fast_hot) | met |
-| the model's own code error, block runs alone (model_blocks, project row) | <= 6 LSB | 2 LSB | 2 LSB (typical, slow_cold) | met |
+| bias_dac alone: DNL, 10 mismatch samples at each corner | <= 0.5 LSB | 0.159 LSB | 0.208 LSB (slow_cold) | met (the CI run drew typical alone; the five corners from `signoff run signoff/bias_dac.toml` after the corners were added) |
+| model against transistors, calibrated S21 (model bench) | <= 0.5 dB | 0.091 dB | 0.190 dB (slow_cold) | met |
+| the model's own code error, block runs alone (model_blocks, project row) | <= 6 LSB | 1 LSB | 2 LSB (slow_cold) | met |
 | logic bench failures, model's tables at five corners | 0 | 0 | | met |
 | unknown outputs after reset, Icarus | 0 | 0 | | met |
 | route violations, stock OpenROAD flow | 0 | 0 | | met |
 | setup slack, slow and fast corners, 5 % derate | >= 0 ns | 2.83 ns | | met |
 | hold slack, same | >= 0 ns | 0.199 ns | | met |
-| calibrated code error, 10 mismatch samples at slow_cold (project row) | <= 6 LSB | | 4 LSB (2-4) | met |
-| stretch: S11 <= -10 dB | | -13.46 dB | -10.05 dB (fast_hot) | met (gates nothing) |
-| stretch: NF <= 3.0 dB at typical | | 2.60 dB | | met (gates nothing) |
-| stretch: gain step near the chosen code | | 0.144 dB | 0.110-0.181 dB | printed |
-| stretch: detector move for one code step (model bench) | | 0.574 mV | 0.390-0.725 mV | printed |
+| stretch: S11 <= -10 dB | | -17.37 dB | -13.34 dB (slow_cold) | met (gates nothing) |
+| stretch: NF <= 3.0 dB at typical | | 2.61 dB | | met (gates nothing) |
+| stretch: gain step near the chosen code | | 0.166 dB | 0.123-0.227 dB | printed |
+| stretch: detector move for one code step (model bench) | | 0.701 mV | 0.432-0.933 mV | printed |
 
-Four records made outside CI complete the picture. runs/crossings.md holds the cal, offset,
-sparam and DAC benches at the four crossings of the ranges: every binding row holds, and the
-stretch S11 row misses at slow devices with fast passives, hot (-9.66 dB). runs/mismatch-slow.md
-holds the 10 mismatch samples at slow_cold (code error 2 to 4 LSB), now the project row
-cal_code_mismatch_slow, and runs/mismatch-slow-hot.md 10 more at slow_hot (0 to 1 LSB).
-runs/ground-return.md adds 0.2 nH of ground return (K 1.08 at 10 GHz, S11 -12.30 dB at typical,
-a run of the previous setting). runs/extraction-record.md sets the schematic against the
-extracted layout for every binding row at typical and its worst corner (a run of the previous
-setting).
+Records made outside CI on the re-sized core (commit 90687b9): runs/match-views.md holds the
+sparam bench with the core's fingers as m copies (the sign-off's view) and as one device of ng
+fingers (the schematic's view, design review E7): S11 holds -8 dB in both at every corner,
+-13.34 dB and -8.25 dB worst. runs/extraction-rc.md sets the core's capacitance-only extraction
+against the one with wire resistance: NF within 0.03 dB, S21 0.11-0.12 dB apart in the whole
+circuit, just outside the 0.1 dB within which the capacitance-only core may stand for the other
+(signoff/pending rc_whole_circuit). runs/size.md records the sizer's run with the ground return.
 
-The model's long records (runs/model-mismatch.md, model-tone.md, model-linearity.md) come from
-the recorded fits of `make model`. Over 5000 mismatch draws a corner the calibration lands within
-6 LSB in all but one draw at slow_hot and two at fast_hot. The calibration tone at rfin must be
-held within about +-1 dB of -25 dBm, because its level sets the calibrated gain one for one
-(+1.5 dB gives 11.22 dB at slow_cold). IIP3 follows temperature more than code, and its worst is
--7.5 dBm (fast_cold, code 31). Input-referred 1 dB compression, simulated with one tone at forced
-codes, lies at -4.4 to -7.7 dBm at the calibrated codes (the model's law in current,
-temperature and supply, fitted to schematic runs; its largest gap at runs it never used is
-0.84 dB, fast_hot; runs/model-linearity.md). The specification sets no limit on it.
+Records of the previous core (c3a723d's values, before the ground return entered the fixture),
+not renewed on this one: runs/crossings.md (the four crossings of the ranges; the stretch S11
+row missed at one), runs/mismatch-slow.md and runs/mismatch-slow-hot.md, runs/ground-return.md
+(the finding's own run), runs/extraction-record.md, runs/convergence.md, and the model's long
+records (runs/model-mismatch.md, model-tone.md, model-linearity.md, from the fits in runs/model/).
+Over 5000 mismatch draws a corner those put all but one draw at slow_hot and two at fast_hot
+within 6 LSB; the calibration tone must be held within about +-1 dB of -25 dBm; IIP3's worst
+there was -7.5 dBm (fast_cold, code 31).
 
 Budgets and review runs still open (detector settling, conversion, trip over corners, ripple
 phase, the latch alone, the model's mismatch tail, the S11 stretch at one crossing, the sizer's
-own Delta target) are listed with their figures and recorded attempts in signoff/pending and in
-the design review table (doc/design_review.rst).
+own Delta and K targets, the whole circuit on the core's resistance extraction) are listed with
+their figures and recorded attempts in signoff/pending and in the design review table
+(doc/design_review.rst).
 
 ## 3. Set-up on a fresh machine
 
