@@ -1,5 +1,11 @@
 # Ground return of 0.2 nH (design review D4)
 
+Made on 2026-12-24, before the return entered the fixture. Since 2026-12-25 every calibrating
+bench returns vss through 0.05 ohm and 0.2 nH (benches/fixture.sp), the core was re-sized with it
+(runs/size.md), and the sign-off holds K above 1 over 10-20 GHz as the project row
+k_stability_20ghz: the K, code and S11 figures below are of the previous core and are
+superseded by the sign-off's rows. The record stays as the finding's own run (design review E3).
+
 The fixture's parameter lgnd puts an inductor between the IP's ground and the bench's ground,
 which the two ports, the supply and every bench source return to. The sparam bench was run with
 0.2 nH there and with none, at typical and at fast_hot, on 2026-12-24 with ngspice-45. The
