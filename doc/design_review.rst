@@ -335,7 +335,7 @@ The table holds every finding in the order in which it was raised.
        as one device of ng fingers, as the schematic writes them) and holds S11 at -9 dB in
        each; its wiring comes from the extraction (E8). layout/merge.py writes the device view
        of the extraction (``--view device``), which ``-D lna_core_netlist=`` selects.
-     - runs/match-views.md (``make match-views``): S11 worst -13.34 dB in the sign-off's view (slow_cold) and -8.25 dB in the device view (fast_hot, code 1), -8.98 dB at fast_cold; the device view calibrates 8 to 11 codes lower, its gain higher at each code.
+     - runs/match-views.md (``make match-views``): S11 worst -13.34 dB in the sign-off's view (slow_cold) and -8.25 dB in the device view (fast_hot, code 1), -8.98 dB at fast_cold; the device view calibrates 4 to 11 codes lower, its gain higher at each code.
      - Fixed: both views hold -8 dB at every corner (the device view by 0.25 dB at fast_hot)
    * - E8
      - Small repairs: decoupling MIMs above the kit's largest; the sizer's model of the drawn
