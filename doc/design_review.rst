@@ -261,7 +261,7 @@ The table holds every finding in the order in which it was raised.
        lna_core signs off on its extraction with resistance, with the row core_nf (at most
        4.0 dB); the whole circuit keeps the merged capacitance-only core, which the record shows
        within 0.1 dB.
-     - Sign-off lna_core (core_s11, core_nf on the rc extraction): core_nf 2.38 dB at typical, 2.96 dB worst (fast_hot), core_s11 -24.18 dB at typical, -15.48 dB worst (slow_cold), clean-clone CI run of 90687b9; on the core alone resistance adds 0.03-0.04 dB of NF and takes 0.09-0.11 dB of S21.
+     - Sign-off lna_core (core_s11, core_nf on the rc extraction): core_nf 2.38 dB at typical, 2.96 dB worst (fast_hot), core_s11 -24.18 dB at typical, -15.48 dB worst (slow_cold), clean-clone CI runs of 90687b9 and 9402a46; on the core alone resistance adds 0.03-0.04 dB of NF and takes 0.09-0.11 dB of S21.
        runs/extraction-rc.md (``make extraction-rc``): in the whole circuit NF +0.026 dB (typical) and +0.018 dB (fast_hot); S21 -0.106 to -0.111 dB at typical at the same code, +0.12 dB at fast_hot one code apart.
      - Fixed in the layout and in lna_core's sign-off. The whole circuit keeps the capacitance-only core although S21 lies 0.006-0.022 dB beyond the 0.1 dB: the rc netlist's calibration transient takes about 8 minutes against 2 (signoff/pending rc_whole_circuit)
    * - E3
@@ -278,7 +278,7 @@ The table holds every finding in the order in which it was raised.
        calibrated code for the project row k_stability_20ghz (above 1); the binding K row keeps
        0.1-10 GHz. The sizer's deck feeds vdb and vthr through 1 kohm as the fixture does: as
        ideal sources they carried the return's bounce into the detector and read K 0.9993.
-     - Sign-off k_stability_20ghz: 1.0084 (slow_hot) to 1.0139 (fast_cold), clean-clone CI run of 90687b9; k_stability (0.1-10 GHz): 1.0115 (fast_hot, code 31 near 1.4 GHz) to 1.120.
+     - Sign-off k_stability_20ghz: 1.0084 (slow_hot) to 1.0139 (fast_cold), clean-clone CI runs of 90687b9 and 9402a46; k_stability (0.1-10 GHz): 1.0115 (fast_hot, code 31 near 1.4 GHz) to 1.120.
        runs/ground-return.md (the finding's own run, before the return entered the fixture).
      - Fixed: K above 1 to 20 GHz with the return at every corner; the margins are small, and the sizer's own 1.2 below 5 GHz is missed (signoff/pending sizer_k_target)
    * - E4
@@ -313,7 +313,7 @@ The table holds every finding in the order in which it was raised.
        table 2.15 of the kit's process specification. The kit rates current density at 105 C
        only (11 years) and gives no derating to 125 C: the row compares 125 C currents with the
        105 C ratings, which is stated in the row.
-     - Project row layout_current_density (at most 1): 0.755, the DAC's vss at XMD's source strip (clean-clone CI run of 90687b9). Planted fault dac_single_via2
+     - Project row layout_current_density (at most 1): 0.755, the DAC's vss at XMD's source strip (clean-clone CI runs of 90687b9 and 9402a46). Planted fault dac_single_via2
        (single Via2 cuts back at the vb and dump junctions): caught, 1.360 on the patched copy.
        The measure on c3a723d's layout read 1.128 (vdd), 1.360 (vb) and 1.028 (dump).
      - Fixed (against the kit's 105 C ratings)
@@ -355,7 +355,9 @@ The table holds every finding in the order in which it was raised.
      - The row dac_dnl_mismatch: 10 fixed-seed samples at every corner on the extracted DAC,
        where each unit source, mirror unit and diode finger is its own instance and takes its
        own draw; the nominal row dac_dnl stays.
-     - Sign-off bias_dac, dac_dnl_mismatch: worst samples 0.159 (typical), 0.208 (slow_cold), 0.121 (slow_hot), 0.201 (fast_cold) and 0.118 LSB (fast_hot), `signoff run signoff/bias_dac.toml` after the corners were added (the clean-clone CI run of 90687b9 drew its samples at typical alone, 0.159 LSB).
+     - Sign-off bias_dac, dac_dnl_mismatch: worst samples 0.159 (typical), 0.208 (slow_cold),
+       0.121 (slow_hot), 0.201 (fast_cold) and 0.118 LSB (fast_hot), clean-clone CI run of
+       9402a46 (that of 90687b9 drew its samples at typical alone: the row had no corners key).
      - Fixed
    * - E10
      - CI took 4805 s on an 8-core machine (spec 2829 s, the model fault's five corners one
@@ -369,4 +371,6 @@ The table holds every finding in the order in which it was raised.
      - runs/r12-ci-time.md (settling, the shortened benches against the long ones, each
        fault's time, the clean-clone CI run).
      - Met: the clean-clone ``.ci/run`` of 09dec94 took 1618 s (27.0 min) on 8 cores, spec
-       1249 s and faults 321 s, SIGNOFF PASS for all three configurations
+       1249 s and faults 321 s, SIGNOFF PASS for all three configurations; with the ground
+       return, the rc core sign-off and the DAC's samples, that of 9402a46 took 1510 s (25.2
+       min), spec 1153 s and faults 309 s (seven), SIGNOFF PASS for all three

@@ -42,7 +42,7 @@ The drawn cells are shown below (PNG from doc/layout_lna_core.py and doc/layout_
 ## 2. Results
 
 Every figure below comes from the whole `signoff run` of each configuration in `.ci/run` on a
-clean clone with an empty HOME (2026-12-25, commit 90687b9), unless the row says otherwise.
+clean clone with an empty HOME (2026-12-25, commit 9402a46), unless the row says otherwise.
 Which cells each run extracted: lna_core and bias_dac were simulated on their extracted layouts
 (capacitance only, equal fingers merged) and peak_det, preamp and sa_latch on schematic
 transistors with estimated wire loads; signoff calls such a bench "on the schematic" because
@@ -50,10 +50,10 @@ one of its cells is a schematic. lna_core's own sign-off runs on its extraction 
 resistance, bias_dac's on its own extraction with each unit its own instance. All five corners
 were run (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each bench
 at the code that the circuit chose in its own calibration transient, with the package's supply
-feed (1 nH, 0.1 ohm) and ground return (0.2 nH, 0.05 ohm) in the fixture. That run (1636 s, 27.3
-minutes on 8 cores, 313 s of them the seven planted faults; `make extraction-rc`'s two ngspice
-processes shared the machine during most of it) ended SIGNOFF PASS for alfselfcal, lna_core and
-bias_dac. The project's own budgets and review runs that stay open are listed in
+feed (1 nH, 0.1 ohm) and ground return (0.2 nH, 0.05 ohm) in the fixture. That run (1510 s, 25.2
+minutes on 8 cores with nothing else running, 309 s of them the seven planted faults) ended
+SIGNOFF PASS for alfselfcal, lna_core and bias_dac; the clean-clone run of 90687b9 before it gave
+the same alfselfcal figures. The project's own budgets and review runs that stay open are listed in
 signoff/pending.
 
 The calibrating benches integrate with the trapezoidal rule at reltol 1e-5 and a 10 ps largest
@@ -87,7 +87,7 @@ renewed). The detector threshold is centred over the five corners (runs/threshol
 | lna_core alone: S11 at nominal bias, extracted with wire resistance (`signoff run signoff/lna_core.toml`) | <= -8 dB | -24.18 dB | -15.48 dB (slow_cold) | met; DRC and LVS clean |
 | lna_core alone: NF at 2.14 GHz, same | <= 4.0 dB | 2.38 dB | 2.96 dB (fast_hot) | met |
 | bias_dac alone: DNL over 32 codes, extracted (`signoff run signoff/bias_dac.toml`) | <= 0.5 LSB | 0.036 LSB | 0.054 LSB (fast_hot) | met; DRC and LVS clean |
-| bias_dac alone: DNL, 10 mismatch samples at each corner | <= 0.5 LSB | 0.159 LSB | 0.208 LSB (slow_cold) | met (the CI run drew typical alone; the five corners from `signoff run signoff/bias_dac.toml` after the corners were added) |
+| bias_dac alone: DNL, 10 mismatch samples at each corner | <= 0.5 LSB | 0.159 LSB | 0.208 LSB (slow_cold) | met |
 | model against transistors, calibrated S21 (model bench) | <= 0.5 dB | 0.091 dB | 0.190 dB (slow_cold) | met |
 | the model's own code error, block runs alone (model_blocks, project row) | <= 6 LSB | 1 LSB | 2 LSB (slow_cold) | met |
 | logic bench failures, model's tables at five corners | 0 | 0 | | met |
@@ -100,7 +100,7 @@ renewed). The detector threshold is centred over the five corners (runs/threshol
 | stretch: gain step near the chosen code | | 0.166 dB | 0.123-0.227 dB | printed |
 | stretch: detector move for one code step (model bench) | | 0.701 mV | 0.432-0.933 mV | printed |
 
-Records made outside CI on the re-sized core (commit 90687b9): runs/match-views.md holds the
+Records made outside CI on the re-sized core (commit 90687b9, the same circuit): runs/match-views.md holds the
 sparam bench with the core's fingers as m copies (the sign-off's view) and as one device of ng
 fingers (the schematic's view, design review E7): S11 holds -8 dB in both at every corner,
 -13.34 dB and -8.25 dB worst. runs/extraction-rc.md sets the core's capacitance-only extraction

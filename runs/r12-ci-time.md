@@ -325,3 +325,14 @@ model_blocks runs. A 2-core machine was not tried. The spec group's runs add up 
 core-seconds by the single-run times of this record (45 calibrating runs of 90-210 s, 75 offset
 runs of about 19 s, five model_blocks runs of about 60 s), so such a machine would take about 65
 minutes for it and about 75 for the whole run, an estimate within CI's 120 minutes.
+
+## After design review E2-E9 (2026-12-25, afternoon)
+
+Two more clean-clone `.ci/run` runs with an empty HOME, 8 cores, `HOME=$(mktemp -d) bash .ci/run`
+in a fresh clone: commit 90687b9 (13:47 to 14:14 UTC) took 1636 s, spec 1273 s, faults 313 s
+(seven), while `make extraction-rc` ran two ngspice processes beside it; commit 9402a46 (14:25 to
+14:50 UTC) took 1510 s, spec 1153 s, faults 309 s, with nothing else running. Both ended SIGNOFF
+PASS for all three configurations. The calibrating benches kept their time with the ground return
+in the fixture (sparam at typical 108 s against 109 s), and the re-sized core's 46 M2 fingers
+against 120 shortened them; bias_dac's 50 DNL samples took its spec group to 210 s, inside the
+whole circuit's run.
