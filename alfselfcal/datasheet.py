@@ -558,7 +558,8 @@ class Sheet:
             label = {key: label for label, key in self.netlist_keys.items()}[keys[0]]
             return (f"Every row below was simulated on one netlist: {label}.\n\n"
                     + table(["row", "what", "limit"] + self.corners + ["status"], [c[:-2] + c[-1:] for c in out]))
-        return ("The netlist column keys each row's netlists (listed at the end of this section).\n\n"
+        legend = {key: label for label, key in self.netlist_keys.items()}
+        return ("Netlists of this table's rows: " + "; ".join(f"{key}, {legend[key]}" for key in keys) + ".\n\n"
                 + table(["row", "what", "limit"] + self.corners + ["netlist", "status"], out))
 
     # ---- sections
