@@ -138,6 +138,22 @@ def two_port(block):
     return freq, s
 
 
+def stability(run, name, span, sweeps):
+    """Least K and greatest |Delta| over a file of one sweep a code, each sweep checked to span
+    span (Hz)."""
+    blocks = measure.read_wrdata(run / name)
+    if len(blocks) != sweeps:
+        raise MeasureError(f"{name} holds {len(blocks)} sweeps, not {sweeps}")
+    k_min, delta_max = math.inf, -math.inf
+    for block in blocks:
+        freq, s = two_port(block)
+        if freq[0] > span[0] * (1 + 1e-9) or freq[-1] < span[1] * (1 - 1e-9):
+            raise MeasureError(f"{name} spans {freq[0]:.4g}-{freq[-1]:.4g} Hz, not {span[0] / 1e9:g}-{span[1] / 1e9:g} GHz")
+        k, delta = rf.rollett(freq, s)
+        k_min, delta_max = min(k_min, float(np.min(k))), max(delta_max, float(np.max(delta)))
+    return k_min, delta_max
+
+
 SPEC_RANGE = (0.1e9, 10e9)    # the binding K and |Delta| rows' range
 HIGH_RANGE = (10e9, 20e9)    # the project's K row with the ground return (design review E3)
 
@@ -147,25 +163,8 @@ def sparam():
     code = small_signal_codes(run, vdd)
     wanted = [code, 0, 31]
     read_back(run, "sp_rb.txt", wanted, vdd)
-    blocks = measure.read_wrdata(run / "sp_s.txt")
-    if len(blocks) != 3:
-        raise MeasureError(f"sp_s.txt holds {len(blocks)} sweeps, not 3")
-    k_min, delta_max = math.inf, -math.inf
-    for block in blocks:
-        freq, s = two_port(block)
-        if freq[0] > SPEC_RANGE[0] * (1 + 1e-9) or freq[-1] < SPEC_RANGE[1] * (1 - 1e-9):
-            raise MeasureError(f"sp_s.txt spans {freq[0]:.4g}-{freq[-1]:.4g} Hz, not 0.1-10 GHz")
-        k, delta = rf.rollett(freq, s)
-        k_min, delta_max = min(k_min, float(np.min(k))), max(delta_max, float(np.max(delta)))
-    high = measure.read_wrdata(run / "sp_hi.txt")
-    if len(high) != 3:
-        raise MeasureError(f"sp_hi.txt holds {len(high)} sweeps, not 3")
-    k_min_high = math.inf
-    for block in high:
-        freq, s = two_port(block)
-        if freq[0] > HIGH_RANGE[0] * (1 + 1e-9) or freq[-1] < HIGH_RANGE[1] * (1 - 1e-9):
-            raise MeasureError(f"sp_hi.txt spans {freq[0]:.4g}-{freq[-1]:.4g} Hz, not 10-20 GHz")
-        k_min_high = min(k_min_high, float(np.min(rf.rollett(freq, s)[0])))
+    k_min, delta_max = stability(run, "sp_s.txt", SPEC_RANGE, len(wanted))
+    k_min_high, _ = stability(run, "sp_hi.txt", HIGH_RANGE, len(wanted))
     calibrated = measure.read_wrdata(run / "sp_band.txt")[0]
     freq = column(calibrated, "frequency")
     band = (freq >= 2.11e9 - 1) & (freq <= 2.17e9 + 1)

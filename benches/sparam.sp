@@ -3,7 +3,8 @@
 * small-signal pass sets its code by bench DC levels (code_mode=1; alterparam and reset keep
 * the mismatch draw) and reads it back at the DAC inputs (review R1): sp_rb.txt. Band
 * sweep at the calibrated code: sp_band.txt; 0.1-10 GHz at each code for K and |Delta|:
-* sp_s.txt; 10-20 GHz at each code for the project's K row with the ground return: sp_hi.txt. `python -m alfselfcal.post sparam` prints the figures.
+* sp_s.txt; 10-20 GHz at each code for the project's K row with the ground return: sp_hi.txt.
+* `python -m alfselfcal.post sparam` prints the figures.
 * The calibration transient ends 310 ns after the release (the fixture's t_rel): done comes
 * 303.1-303.3 ns after it at every corner, and the code is read at the end, which the post
 * checks comes at least 2 ns after done. Saved: done and the code lines, which the post
