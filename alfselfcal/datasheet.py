@@ -613,7 +613,10 @@ class Sheet:
             ["calibration tone at rfin", f"{figures['tone_dbm']:.1f} dBm available from 50 ohm at "
                                          f"{figures['tone_hz'] / 1e9:.2f} GHz"],
             ["calibration clock", f"{figures['clock_hz'] / 1e6:.0f} MHz"],
-            ["reset held after supply and tone", f"{figures['release_s'] * 1e9:.0f} ns"],
+            ["reset held after supply and tone", f"{figures['release_s'] * 1e9:.0f} ns with the supply up from "
+                                                 "the operating point; after a supply ramp from 0 V this hold "
+                                                 "fails the calibration at slow_cold, slow_hot and fast_cold "
+                                                 "(section 9)"],
             ["iref", f"{figures['iref_a'] * 1e6:.0f} uA x T / {figures['iref_kelvin']} K (PTAT)"],
             ["supply feed in the testbench", f"{number(figures['package_h'] * 1e9)} nH and "
                                              f"{number(figures['package_ohm'])} ohm of package"],

@@ -24,16 +24,24 @@ def sign_off_options():
     return tomllib.loads(CONFIG.read_text())["spice"]["options"]
 
 
+def spice_number(word):
+    """A number as SPICE writes it (20n, 1.2, 3e-9); ValueError if it is none."""
+    number = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
+    if not number:
+        raise ValueError(f"{word!r} is not a number")
+    return float(number[1]) * _SCALE.get(number[2], 1.0)
+
+
 def fixture_param(name):
     """A .param value of benches/fixture.sp (SPICE suffixes read), so that block runs and post
     scripts take the IP's own levels and times from the one place that sets them."""
     found = re.search(rf"(?m)^\.param\b.*\b{name}=(\S+)", FIXTURE.read_text())
     if not found:
         raise ValueError(f"benches/fixture.sp has no .param {name}")
-    number = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", found[1].lower())
-    if not number:
-        raise ValueError(f"benches/fixture.sp: {name}={found[1]} is not a number")
-    return float(number[1]) * _SCALE.get(number[2], 1.0)
+    try:
+        return spice_number(found[1])
+    except ValueError as error:
+        raise ValueError(f"benches/fixture.sp: {name}={found[1]} is not a number") from error
 
 
 # The five corners of the specification's sign-off table (process, vdd, temp, passives).

@@ -18,7 +18,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, rf
-from .kit import fixture_param
+from .kit import fixture_param, spice_number
 from .measure import MeasureError, column, complex_column
 
 TARGET_DB = 13.0          # the specification's gain, band centre
@@ -53,10 +53,11 @@ def supply():
 
 
 def release():
-    """The release of rst_n (s): the fixture's t_rel, or the run's own (`signoff sim --at t_rel=...`)."""
-    given = os.environ.get("SIGNOFF_T_REL")
+    """The release of rst_n (s): the supply's ramp t_up and the reset hold t_rel after it, each the
+    fixture's or the run's own (a row's `at`, or `signoff sim --at t_rel=...`)."""
     try:
-        return float(given) if given else fixture_param("t_rel")
+        return sum(spice_number(os.environ[key]) if os.environ.get(key) else fixture_param(name)
+                   for name, key in (("t_up", "SIGNOFF_T_UP"), ("t_rel", "SIGNOFF_T_REL")))
     except ValueError as error:
         raise MeasureError(f"no release time: {error}") from error
 

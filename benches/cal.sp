@@ -5,14 +5,14 @@
 * draw), reads the code back at the DAC inputs at each operating point (cal_rb.txt) and
 * takes S21 at 2.14 GHz (cal_sp.txt). `python -m alfselfcal.post cal` prints the figures and
 * fails when a code read back differs from the one set (review R1).
-* The transient ends 355 ns after the release (the fixture's t_rel): done comes 303.1-303.3 ns
+* The transient ends 355 ns after the release (the fixture's t_release): done comes 303.1-303.3 ns
 * after it at every corner, and the post reads supply power from done + 10 to done + 50 ns.
 * Saved: what the post reads (done, supply current, strobe, det, ref, q and the code lines).
 .include fixture.sp
 
 .control
 save v(done) i(vsup) v(xtop.lclk) v(xtop.det) v(xtop.ref) v(xtop.q) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)
-let t_stop = t_rel + 355n
+let t_stop = t_release + 355n
 tran 10p $&t_stop 0 10p
 set wr_singlescale
 set wr_vecnames

@@ -9,19 +9,21 @@
 * 2.15 GHz instead: only the iip3 bench sets t_two within its run); rfout into port 2 (50 ohm,
 * noiseless in .noise, as ngspice's port is); iref PTAT, 10 uA at
 * 27 C (the chip's bias generator's law, 10 uA x T/300.15 K, one formula at every corner);
-* vdb and vthr through 1 kohm. Reset is held for t_rel = 60 ns after supply and tone are up
-* (review R2). The code stays 16 until the first decision, 77.5 ns after the release, so that
-* decision is the one that needs a settled detector: with reset held, det - ref settles within
-* 20 uV (0.05 of the smallest move for one code) by 89.5 ns at the slowest corner, fast_cold,
-* and vb and vdd sooner (benches/runs/settle_reset.sp, runs/r12-ci-time.md). 60 ns is the first
-* release whose first decision (137.5 ns) comes after that and which lies 2.5 ns before a rising
-* edge of the clock, the phase of the R2 record. t_rel is set here alone: the benches end their
-* transients from it and the post scripts read it here. The logic runs inside this one
-* transient (review R1).
+* vdb and vthr through 1 kohm. The supply is up from the operating point (t_up = 0), or ramps
+* from 0 V over t_up with iref rising in proportion (power-up: the rows powerup_code and
+* powerup_function set t_up and their own hold). Reset is released t_rel after the supply
+* reaches vdd, 2.5 ns before a rising edge of the clock, whose edges move with t_up: the phase
+* that brings the first decision earliest (review R2). From the operating point the bias is
+* settled and t_rel = 60 ns covers the tone: the code stays 16 until the first decision, 77.5 ns
+* after the release, and det - ref settles within 20 uV (0.05 of the smallest move for one code)
+* by 89.5 ns at the slowest corner, fast_cold (benches/runs/settle_reset.sp, runs/r12-ci-time.md).
+* The benches end their transients from the release (t_release), and the post scripts read t_up
+* and t_rel here or from the run's own parameters. The logic runs inside this one transient
+* (review R1).
 .include ../ip/alfselfcal.sp
 
-.param t_rel=60n
-.csparam t_rel={t_rel}
+.param t_up=0 t_rel=60n
+.csparam t_release={t_up+t_rel}
 .param a_rf=0.03557 t_two=1 a_two=0.02 two=1
 .param code_mode=0 code_set=16
 * Detector levels: vdb biases the PMOS followers' gates. The threshold vthr - vdb is one
@@ -35,15 +37,15 @@
 .param vdb=0.25 vthr_off=-0.033525
 .param vthr={vdb+vthr_off}
 
-Vsup vsup 0 {vdd}
+Vsup vsup 0 dc {vdd} pwl(0 {t_up > 0 ? 0 : vdd} {max(t_up, 1p)} {vdd})
 Rpkg vsup vpkg 0.1
 Lpkg vpkg vdd 1n
 Vrf rfin rf_wave dc 0 ac 1 portnum 1 z0 50
 Brf rf_wave 0 V = (time < t_two) * a_rf * sin(2*pi*2.14e9*time) + (time >= t_two) * a_two * (sin(2*pi*2.13e9*time) + two*sin(2*pi*2.15e9*time))
 Vload rfout 0 dc 0 ac 0 portnum 2 z0 50
-Vclk clk_s 0 pulse(0 {vdd} 12.5n 0.5n 0.5n 24.5n 50n)
+Vclk clk_s 0 pulse(0 {vdd} {t_up+12.5n} 0.5n 0.5n 24.5n 50n)
 Rclk clk_s clk 50
-Vrst rst_s 0 pwl(0 0 {t_rel} 0 {t_rel+0.5n} {vdd})
+Vrst rst_s 0 pwl(0 0 {t_up+t_rel} 0 {t_up+t_rel+0.5n} {vdd})
 Rrst rst_s rst_n 50
 * Manual code (the logic's force mode), off in the sign-off benches: with force_en=1 the code
 * is force_a until t_force, then force_b (used by the code-step run of review R3).
@@ -55,7 +57,7 @@ Vf3 f3 0 pwl(0 {vdd*fbit(force_a,3)} {t_force} {vdd*fbit(force_a,3)} {t_force+0.
 Vf2 f2 0 pwl(0 {vdd*fbit(force_a,2)} {t_force} {vdd*fbit(force_a,2)} {t_force+0.5n} {vdd*fbit(force_b,2)})
 Vf1 f1 0 pwl(0 {vdd*fbit(force_a,1)} {t_force} {vdd*fbit(force_a,1)} {t_force+0.5n} {vdd*fbit(force_b,1)})
 Vf0 f0 0 pwl(0 {vdd*fbit(force_a,0)} {t_force} {vdd*fbit(force_a,0)} {t_force+0.5n} {vdd*fbit(force_b,0)})
-Biref vdd iref I = 10u*(temper+273.15)/300.15
+Biref vdd iref I = 10u*(temper+273.15)/300.15*min(1, v(vsup)/{vdd})
 Vdb vdb_s 0 {vdb}
 Rdb vdb_s vdb 1k
 Vthr vthr_s 0 {vthr}

@@ -3,7 +3,7 @@
 * iip3.sp  two tones at 2.13 and 2.15 GHz at the code that the calibration chose
 * ---------------------------------------------------------------------------------------
 * First transient: the calibration at 10 ps, as in the cal bench, ended 310 ns after the
-* release (the fixture's t_rel; done comes 303.1-303.3 ns after it); its code is read at the
+* release (the fixture's t_release; done comes 303.1-303.3 ns after it); its code is read at the
 * end, which the post checks comes at least 2 ns after done (saved: done and the code lines,
 * which the post reads, and vdd, from which the deck reads the code). Second transient, in
 * the same run: the code held by bench DC levels (code_mode=1; alterparam and reset keep the
@@ -22,7 +22,7 @@
 
 .control
 save v(done) v(vdd) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)
-let t_stop = t_rel + 310n
+let t_stop = t_release + 310n
 tran 10p $&t_stop 0 10p
 set wr_singlescale
 set wr_vecnames

@@ -5,7 +5,7 @@
 * `python -m alfselfcal.post noise` takes the source at 290 K (F = 1 + vn^2/(4 k 290 K 50)).
 * A second .noise over 1-4 GHz writes nf_sweep.txt for the datasheet; a sweep of more than
 * one point leaves its integrated noise as the current plot, hence setplot previous.
-* The calibration transient ends 310 ns after the release (the fixture's t_rel): done comes
+* The calibration transient ends 310 ns after the release (the fixture's t_release): done comes
 * 303.1-303.3 ns after it at every corner, and the code is read at the end, which the post
 * checks comes at least 2 ns after done. Saved: done and the code lines, which the post
 * reads, and vdd, from which the deck reads the code.
@@ -13,7 +13,7 @@
 
 .control
 save v(done) v(vdd) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)
-let t_stop = t_rel + 310n
+let t_stop = t_release + 310n
 tran 10p $&t_stop 0 10p
 set wr_singlescale
 set wr_vecnames

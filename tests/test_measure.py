@@ -184,11 +184,25 @@ def calibration_run(folder, end, done_at=150e-9, vdd=1.2):
 def test_calibration_reads_the_release_from_the_fixture_or_the_run(tmp_path, monkeypatch):
     from alfselfcal import kit, post
     monkeypatch.delenv("SIGNOFF_T_REL", raising=False)
+    monkeypatch.delenv("SIGNOFF_T_UP", raising=False)
+    assert kit.fixture_param("t_up") == 0
     assert post.release() == kit.fixture_param("t_rel")
     monkeypatch.setenv("SIGNOFF_T_REL", "50e-9")
     calibration_run(tmp_path, 160e-9)
     code, done, _, released = post.calibration(tmp_path, 1.2)
     assert (code, released) == (12, 50e-9) and done == pytest.approx(100e-9, abs=0.1e-9)
+
+
+def test_release_after_a_supply_ramp_counts_the_ramp_and_the_hold(monkeypatch):
+    from alfselfcal import post
+    monkeypatch.setenv("SIGNOFF_T_UP", "2e-08")
+    monkeypatch.setenv("SIGNOFF_T_REL", "510n")
+    assert post.release() == pytest.approx(530e-9, rel=1e-12)
+    monkeypatch.setenv("SIGNOFF_T_REL", "30e-9")
+    assert post.release() == pytest.approx(50e-9, rel=1e-12)
+    monkeypatch.setenv("SIGNOFF_T_UP", "20 ns")
+    with pytest.raises(MeasureError):
+        post.release()
 
 
 def test_calibration_fails_when_the_run_ends_too_soon_after_done(tmp_path, monkeypatch):
