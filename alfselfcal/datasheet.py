@@ -348,13 +348,11 @@ def corner_of(where, corners):
 
 
 def run_folder(spec_dir, bench, where, corners):
+    """A values.csv 'where' as signoff names its run folder (a row's conditions and sample in it)."""
     corner = corner_of(where, corners)
-    sample = re.search(r" sample (\d+)$", where)
-    if sample:
-        return Path(spec_dir) / bench / f"{corner}_sample_{sample[1]}"
     if "sigma of" in where:
         return Path(spec_dir) / bench / f"{corner}_sample_1"
-    return Path(spec_dir) / bench / corner
+    return Path(spec_dir) / bench / re.sub(r"[^\w.+-]", "_", where)
 
 
 # ---------------------------------------------------------------------------------------
@@ -600,8 +598,17 @@ class Sheet:
                           "The top subcircuit `alfselfcal` has the following ports, in its order.", "",
                           table(["pin", "type", "function"], PINS)])
 
+    def powerup(self):
+        """(supply ramp, reset hold) in s of the power-up rows, whose hold the datasheet states."""
+        found = {(row.get("at", {}).get("t_up"), row.get("at", {}).get("t_rel"))
+                 for row in self.rows if row["name"].startswith("powerup_")}
+        if len(found) != 1 or not all(isinstance(value, float) and value > 0 for value in next(iter(found))):
+            raise SheetError(f"{CONFIG}: the powerup rows give no one supply ramp and reset hold (at t_up, t_rel)")
+        return next(iter(found))
+
     def conditions(self):
         figures = fixture_figures()
+        ramp, hold = self.powerup()
         vdds = [corner["vdd"] for corner in self.corner_rows]
         temps = [corner["temp"] for corner in self.corner_rows]
         corners = [[c["name"], c["process"], number(c["vdd"]), number(c["temp"]),
@@ -613,10 +620,9 @@ class Sheet:
             ["calibration tone at rfin", f"{figures['tone_dbm']:.1f} dBm available from 50 ohm at "
                                          f"{figures['tone_hz'] / 1e9:.2f} GHz"],
             ["calibration clock", f"{figures['clock_hz'] / 1e6:.0f} MHz"],
-            ["reset held after supply and tone", f"{figures['release_s'] * 1e9:.0f} ns with the supply up from "
-                                                 "the operating point; after a supply ramp from 0 V this hold "
-                                                 "fails the calibration at slow_cold, slow_hot and fast_cold "
-                                                 "(section 9)"],
+            ["reset held after vdd reaches its final value, tone applied",
+             f"{hold * 1e9:.0f} ns (the sign-off ramps vdd from 0 V in {ramp * 1e9:.0f} ns)"],
+            ["reset held to recalibrate, vdd and bias settled, tone applied", f"{figures['release_s'] * 1e9:.0f} ns"],
             ["iref", f"{figures['iref_a'] * 1e6:.0f} uA x T / {figures['iref_kelvin']} K (PTAT)"],
             ["supply feed in the testbench", f"{number(figures['package_h'] * 1e9)} nH and "
                                              f"{number(figures['package_ohm'])} ohm of package"],

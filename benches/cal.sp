@@ -8,12 +8,15 @@
 * The transient ends 355 ns after the release (the fixture's t_release): done comes 303.1-303.3 ns
 * after it at every corner, and the post reads supply power from done + 10 to done + 50 ns.
 * Saved: what the post reads (done, supply current, strobe, det, ref, q and the code lines).
+* t_max is the transient's largest step; the power-up rows set their own (signoff/alfselfcal.toml).
 .include fixture.sp
+.param t_max=10p
+.csparam t_max={t_max}
 
 .control
 save v(done) i(vsup) v(xtop.lclk) v(xtop.det) v(xtop.ref) v(xtop.q) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)
 let t_stop = t_release + 355n
-tran 10p $&t_stop 0 10p
+tran 10p $&t_stop 0 $&t_max
 set wr_singlescale
 set wr_vecnames
 wrdata cal_tran.txt v(done) i(vsup) v(xtop.lclk) v(xtop.det) v(xtop.ref) v(xtop.q) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)

@@ -42,13 +42,16 @@ The table holds every finding in the order in which it was raised.
        (cal, sparam, noise); tests/test_measure.py.
      - Covered
    * - R2
-     - A release soon after t = 0 decides bit 4 on an unsettled bias.
+     - A release soon after t = 0 decides bit 4 on an unsettled bias. After a 20 ns supply
+       ramp from 0 V, a 60 ns hold left the code 12 LSB from the best at slow_cold: the
+       mirror's gates charge from iref alone.
      - Serious
-     - rst_n is held low with supply and tone up for 60 ns: the first decision, 77.5 ns after
-       the release on the reset code, comes after det - ref has settled within 20 uV at the
-       slowest corner (89.5 ns, fast_cold), and the release lies 2.5 ns before a rising clock
-       edge (210 ns before that record).
-     - runs/r2-release-phase.md (release at two clock phases, same code, no decision error);
+     - rst_n is held low for 510 ns after vdd reaches its final value, and for 60 ns to
+       recalibrate with vdd and bias settled, tone applied in both. The first decision, 77.5 ns
+       after the release on the reset code, then sees det - ref within about 20 uV of its
+       settled value, and the release lies 2.5 ns before a rising clock edge.
+     - Sign-off: powerup_code and powerup_function at every corner (runs/powerup.md);
+       runs/r2-release-phase.md (release at two clock phases, same code, no decision error);
        benches/runs/settle_reset.sp at the five corners, the 620 ns benches against the
        shortened ones, and releases at 60 and 110 ns against each other (runs/r12-ci-time.md).
      - Covered

@@ -7,6 +7,7 @@ with known answers; a garbled and a missing values.csv must fail and leave doc/ 
 import json
 import math
 import shutil
+import types
 from pathlib import Path
 
 import pytest
@@ -20,6 +21,7 @@ CELLS = CONFIG["library"]["cells"]
 CODE = 12
 BEST = 14
 K_T0_4R = 4 * 1.380649e-23 * 290 * 50    # inoise^2 that gives F = 2 (3.0103 dB)
+POWERUP = f"{CORNERS[0]} t_max=9e-12 t_rel=5.1e-07 t_up=2e-08"
 
 
 # ---- bench folders with known answers
@@ -66,9 +68,9 @@ def noise_run(run):
                  [[1e9 + 0.5e9 * i, inoise * (1 + 0.1 * i), 1e-9] for i in range(7)])
 
 
-def cal_run(run, code, best):
+def cal_run(run, code, best, extracted=("lna_core", "bias_dac")):
     run.mkdir(parents=True)
-    cells_spice(run, ["lna_core", "bias_dac"])
+    cells_spice(run, extracted)
     sweep = " ".join(f"{10 + 0.2 * c:.3f}" for c in range(32))
     (run / "post.log").write_text(f"code = {code}\nsweep_best_code = {best}\n"
                                   f"S21 at 2.14 GHz by code 0..31 (dB): {sweep}\ndone_ns = 303.14\n")
@@ -91,9 +93,10 @@ def project(tmp_path):
     signoff = tmp_path / "signoff"
     spec = signoff / "alfselfcal" / "spec"
     spec.mkdir(parents=True)
-    shutil.copyfile(FIXTURES / "values.csv", spec / "values.csv")
+    # a power-up row: its run folder is named after the row's conditions
+    (spec / "values.csv").write_text((FIXTURES / "values.csv").read_text() + f"powerup_code,{POWERUP},2.0,LSB,schematic\n")
     (signoff / "alfselfcal" / "report.json").write_text(json.dumps({"verdict": "OPEN"}))
-    measured = {line.split(",")[0] for line in (FIXTURES / "values.csv").read_text().splitlines()[1:]}
+    measured = {line.split(",")[0] for line in (spec / "values.csv").read_text().splitlines()[1:]}
     (spec / "table.md").write_text(table_md(ROWS, measured))
     for number, corner in enumerate(CORNERS):
         sparam_run(spec / "sparam" / corner, 13.0 - 0.25 * number)
@@ -101,6 +104,8 @@ def project(tmp_path):
         cal_run(spec / "cal" / corner, CODE, BEST)
     for sample, code in ((1, 13), (2, 11)):
         cal_run(spec / "cal" / f"typical_sample_{sample}", code, BEST)
+    # (its run folder lists the DAC as a schematic, unlike the corner's own, so that the row's key tells them apart)
+    cal_run(spec / "cal" / POWERUP.replace(" ", "_").replace("=", "_"), CODE, BEST, extracted=["lna_core"])
     offset = spec / "offset" / "typical_sample_1"
     offset.mkdir(parents=True)
     cells_spice(offset, [])
@@ -157,8 +162,15 @@ def test_datasheet_figures_come_from_the_run(project):
     record_row = line_of(text, "| recorded run ")
     assert record_row[1:8] == ["slow_cold", "3", "17 to 21", "3.00", "2.00", "5", "12.45 to 12.75"]
 
-    # pins follow the top's .subckt line, operating conditions the fixture
+    # a row at its own conditions: its corner's cell, and the netlist of its own run folder
+    assert line_of(text, "| powerup_code |")[3:3 + len(CORNERS)] == ["2"] + [""] * (len(CORNERS) - 1)
+    assert "extracted lna_core with schematic bias_dac, peak_det, preamp, sa_latch" in text
+
+    # pins follow the top's .subckt line, operating conditions the fixture and the power-up rows
     assert "| rfin | RF input |" in text
+    assert "| reset held after vdd reaches its final value, tone applied | 510 ns (the sign-off ramps vdd " \
+           "from 0 V in 20 ns) |" in text
+    assert "| reset held to recalibrate, vdd and bias settled, tone applied | 60 ns |" in text
     assert "-25.0 dBm available from 50 ohm at 2.14 GHz" in text
     assert "| calibration clock | 20 MHz |" in text
     for name in ("datasheet_sparam.png", "datasheet_nf.png", "datasheet_code.png"):
@@ -276,3 +288,15 @@ def test_model_record_without_its_picture_fails(project, capsys):
     shutil.copyfile(FIXTURES / "model-mismatch.md", runs / "model-mismatch.md")
     assert run(signoff, doc, runs) == 1
     assert "model_code_error.png: no such file" in capsys.readouterr().err
+
+
+def test_power_up_hold_needs_one_ramp_and_hold():
+    sheet = types.SimpleNamespace(rows=[{"name": "powerup_code", "at": {"t_up": 2e-8, "t_rel": 5.1e-7}},
+                                        {"name": "powerup_function", "at": {"t_up": 2e-8, "t_rel": 5.1e-7}}])
+    assert datasheet.Sheet.powerup(sheet) == (2e-8, 5.1e-7)
+    sheet.rows[1]["at"] = {"t_up": 2e-8, "t_rel": 6.1e-7}
+    with pytest.raises(datasheet.SheetError):
+        datasheet.Sheet.powerup(sheet)
+    for rows in ([{"name": "powerup_code"}], []):
+        with pytest.raises(datasheet.SheetError):
+            datasheet.Sheet.powerup(types.SimpleNamespace(rows=rows))

@@ -3,27 +3,30 @@
 * settle_reset.sp  how soon det - ref, vb and vdd settle with reset held
 * ---------------------------------------------------------------------------------------
 * The fixture as the calibrating benches drive it (supply, -25 dBm tone and clock up from
-* t = 0), with reset held past the run's end, so the code stays 16. Each quantity is averaged
-* over five whole periods of the 2.14 GHz tone ending at t, on a 0.5 ns grid from 2.5 to
-* 300 ns, and compared with the same window shifted by whole clock periods into the run's last
-* clock period (350-400 ns), so that the 20 MHz clock's edges, which the held FSM still sees,
-* compare like with like. A quantity is settled from the first grid instant after which it
-* stays within its tolerance up to 300 ns:
+* t = 0, or the supply ramped from 0 V over t_up), with reset held past the run's end, so the
+* code stays 16. The run ends at t_end (400 ns). Each quantity is averaged over five whole
+* periods of the 2.14 GHz tone ending at t, on a 0.5 ns grid from 2.5 ns to t_end - 100 ns, and
+* compared with the same window shifted by whole clock periods into the run's last clock
+* period, so that the 20 MHz clock's edges, which the held FSM still sees, compare like with
+* like. A quantity is settled from the first grid instant after which it stays within its
+* tolerance up to t_end - 100 ns:
 *   det - ref  20 uV, 0.05 of the smallest move for one code (0.433 mV, slow_hot)
 *   vb         0.05 of vb's move for one code at code 16, from the operating points below
 *   vdd        0.1 mV
 * The drift figures bound how final the last clock period is: the largest change of each
-* window between 300-350 ns and one clock period later. After the transient, operating points
-* at codes 16 and 17 (the small-signal hook, code_mode = 1) give vb's step for one code and
-* S21 at 2.14 GHz; a third at code 16 with vdd 10 mV higher gives S21's slope in vdd.
-* Run: signoff sim benches/runs/settle.toml settle --corner C --samples 0 (runs/r12-ci-time.md).
+* window between t_end - 100 ns and t_end - 50 ns against one clock period later. After the
+* transient, operating points at codes 16 and 17 (the small-signal hook, code_mode = 1) give
+* vb's step for one code and S21 at 2.14 GHz; a third at code 16 with vdd 10 mV higher gives
+* S21's slope in vdd.
+* Run: signoff sim benches/runs/settle.toml settle --corner C --samples 0 (runs/r12-ci-time.md);
+* after a supply ramp, the bench settle_powerup (benches/runs/settle_powerup.sp).
 .include ../fixture.sp
-.param t_rel=1u
-.csparam vdd_run={vdd}
+.param t_rel=2u t_end=400n
+.csparam vdd_run={vdd} t_end={t_end}
 
 .control
 save v(xtop.det) v(xtop.ref) v(xtop.vb) v(vdd) v(xtop.b4) v(xtop.b3) v(xtop.b2) v(xtop.b1) v(xtop.b0)
-tran 10p 400n 0 10p
+tran 10p $&t_end 0 10p
 * the code held in reset, at 5 ns and at the end
 let half = vdd_run/2
 let n = length(time) - 1
@@ -79,7 +82,8 @@ let vdn = v(vdd)
 let tp = 1/2.14e9
 let w = 5*tp
 let tclk = 50n
-let tend = 400n
+let tend = t_end
+let kgrid = (tend - 100n)/0.5n
 let tol_x = 20e-6
 let tol_vb = 0.05*vb_lsb_mv*1e-3
 let tol_vdd = 0.1e-3
@@ -89,7 +93,7 @@ let last_vdd = 0
 echo "grid t_ns det-ref_err_uV vb_err_uV vdd_err_uV (every 5 ns)"
 let k = 5
 let j = 0
-while k <= 600
+while k <= kgrid
   let tk = k*0.5e-9
   let ta = tk - w
   let tr = tk + tclk*floor((tend - tk)/tclk)
@@ -126,12 +130,12 @@ while k <= 600
   let k = k + 1
 end
 
-* ---- drift: each window 300-350 ns against one clock period later
+* ---- drift: each window from t_end - 100 ns to t_end - 50 ns against one clock period later
 let drift_x = 0
 let drift_vb = 0
 let drift_vdd = 0
-let k = 600
-while k <= 700
+let k = kgrid
+while k <= kgrid + 100
   let tk = k*0.5e-9
   let ta = tk - w
   let tr = tk + tclk
@@ -155,9 +159,10 @@ while k <= 700
 end
 
 * ---- final values (the last clock period: 107 whole periods of the tone) and figures
-meas tran x_final avg x from=350n to=400n
-meas tran vb_final avg vbn from=350n to=400n
-meas tran vdd_final avg vdn from=350n to=400n
+let tfinal = tend - tclk
+meas tran x_final avg x from=$&tfinal to=$&tend
+meas tran vb_final avg vbn from=$&tfinal to=$&tend
+meas tran vdd_final avg vdn from=$&tfinal to=$&tend
 let settle_det_ns = 1e9*(last_x + 0.5n)
 let settle_vb_ns = 1e9*(last_vb + 0.5n)
 let settle_vdd_ns = 1e9*(last_vdd + 0.5n)

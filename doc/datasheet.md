@@ -65,7 +65,8 @@ The IP is specified under the conditions below. Every calibrating bench applies 
 | temperature | -40 to 125 C |
 | calibration tone at rfin | -25.0 dBm available from 50 ohm at 2.14 GHz |
 | calibration clock | 20 MHz |
-| reset held after supply and tone | 60 ns with the supply up from the operating point; after a supply ramp from 0 V this hold fails the calibration at slow_cold, slow_hot and fast_cold (section 9) |
+| reset held after vdd reaches its final value, tone applied | 510 ns (the sign-off ramps vdd from 0 V in 20 ns) |
+| reset held to recalibrate, vdd and bias settled, tone applied | 60 ns |
 | iref | 10 uA x T / 300.15 K (PTAT) |
 | supply feed in the testbench | 1 nH and 0.1 ohm of package |
 
@@ -254,8 +255,6 @@ The items below are not met or not built yet, as the project's pending list stat
 
 | group | item | reason |
 |---|---|---|
-| Project rows not met yet | alfselfcal:spec:powerup_code | the calibration after a 20 ns supply ramp from 0 V with the tone on, reset released 60 ns after the ramp (the datasheet's hold), lands 12 LSB from the sweep's best code at slow_cold, 11 at slow_hot and 7 at fast_cold (6 at typical, 1 at fast_hot; signoff sim signoff/alfselfcal.toml cal --at t_up=20n, 2026-12-25). The bias mirror's input node charges from iref alone, and the bias is still far from settled at the first decision |
-| Project rows not met yet | alfselfcal:spec:powerup_function | band-centre S21 at the code chosen after the same power-up: 11.06 dB at slow_cold and 10.82 dB at slow_hot, against 11.5 dB (same runs) |
 | Budgets and review runs not met yet (schematic unless said) | r4_trip_temperature | detector trip amplitude at -40 C -0.263 dB from typical's against 0.25 dB (runs/det_trip.md, first cut with Rb at 10 kohm); three recorded attempts did not close it (runs/attempts/short-followers: -0.138 dB at -40 C but -0.218 dB at 125 C; the attempts cascode-preamp and hold-node measured the trip over the five corners only, see d6_trip_corners) |
 | Budgets and review runs not met yet (schematic unless said) | d6_trip_corners | trip amplitude over the five corners within +-0.2 dB of typical's: at the converged setting the model bench's trips read -0.477 dB at slow_cold and -0.286 dB at slow_hot from typical's (-0.051 and +0.048 dB at the fast corners; the clean-clone CI run's model bench); the first cut read -0.448 and -0.362 dB (det_trip, runs/attempts/cascode-preamp); best of three recorded attempts -0.371/-0.326 dB (short-followers); the slow corners trip 0.4-0.6 dB below the fast ones and no replica ratio removes it (runs/attempts/hold-node). The threshold is centred over the corners instead (runs/threshold-centring.md): calibrated S21 is 12.64-13.12 dB at the five corners and 12.61-13.27 dB at the crossings (runs/crossings.md) |
 | Budgets and review runs not met yet (schematic unless said) | r5_headroom | preamp PMOS loads 72 mV beyond Vdsat at fast_cold (runs/det_op.md), against 100 mV; a load resistor of l=34u gives 115 mV but slows the pole to 2.5-3.3 ns against 2 ns (runs/attempts/cascode-preamp, DC only); the DAC's unit sources keep 95 mV at slow_hot code 31 (limit 50 mV, met) |

@@ -389,3 +389,23 @@ each block. Runs named here are recorded under runs/.
 82. **The sizer's first run with a start point ended without its record.** A new local `start`
     (the start chromosome) shadowed the run's start time, and the elapsed time raised TypeError
     after the final simulation. Fix: renamed; the run was repeated.
+83. **A 60 ns reset hold failed the calibration after a real power-up.** With the supply ramped
+    from 0 V over 20 ns (iref rising with it) and reset released 60 ns later, the cal bench landed
+    12, 11 and 7 LSB from the sweep's best code at slow_cold, slow_hot and fast_cold, with S21 at
+    11.06 and 10.82 dB at the slow corners. Every bench had started from the operating point, so
+    the 60 ns hold had covered the tone alone. After the ramp the bias mirror's input node (320 um2
+    of 8 um gates) charges from iref alone, and det - ref comes within 50 uV of its final value only
+    502-523 ns after the ramp starts, its last part decaying with a time constant of about 50 ns.
+    Fix: the datasheet's hold after vdd reaches its final value is 510 ns, held by the rows
+    powerup_code and powerup_function at every corner (runs/powerup.md). Of the two repairs, the
+    stated hold was chosen over a start-up path in the mirror: it changes no circuit, layout or
+    signed-off figure.
+84. **ngspice stopped at a strobe past about 480 ns at a 10 ps largest step.** With the release at
+    530 ns, the cal bench stopped with 'timestep too small' (timestep 1.25e-23 s) at the first
+    strobe, 607.5 ns, at all five corners. A run from the operating point released at 510 ns
+    stopped at its first strobe (587.5 ns), and so did one with the clock's edges moved by 0.1 ns
+    (607.6 ns). The same deck ran through at 9 ps (five corners) and at 11 ps (typical, to 640
+    ns). ngspice's smallest step is 1e-11 of the largest (1e-22 s at 10 ps), below the spacing of
+    double-precision times past 477 ns (1.06e-22 s); why the step falls that far at the strobe
+    was not found. Fix: the power-up rows run at a 9 ps largest step (t_max), which chose the same
+    codes as 10 ps from the operating point at the five corners (runs/powerup.md).
