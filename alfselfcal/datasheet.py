@@ -215,6 +215,11 @@ def netlist_of(run, cells):
     return " with ".join(words)
 
 
+HELD_CODE = ("The code is held from done until rst_n is asserted again, so S21 then follows temperature and "
+             "supply. A code calibrated hot and held at -40 C leaves band S21 below 11.5 dB. Assert rst_n "
+             "again to recalibrate.")
+
+
 def fixture_figures():
     """The operating point that benches/fixture.sp sets: tone, clock, reset and bias."""
     text = need(ROOT / "benches" / "fixture.sp").read_text()
@@ -232,6 +237,13 @@ def fixture_figures():
     iref = found(r"^Biref\b.*I\s*=\s*(\S+)\*\(temper\+273\.15\)/([0-9.]+)", "iref law")
     package_r = spice_number(found(r"^Rpkg\s+\S+\s+\S+\s+(\S+)", "package resistance")[1])
     package_l = spice_number(found(r"^Lpkg\s+\S+\s+\S+\s+(\S+)", "package inductance")[1])
+    levels = found(r"^\.param vdb=(\S+) vthr_off=(\S+)$", "detector levels vdb and vthr_off")
+    found(r"^\.param vthr=\{vdb\+vthr_off\}$", "vthr as vdb + vthr_off")
+    feeds = [spice_number(found(rf"^{name}\s+\S+\s+{node}\s+(\S+)$", f"{node}'s feed resistor")[1])
+             for name, node in (("Rdb", "vdb"), ("Rthr", "vthr"))]
+    if feeds[0] != feeds[1]:
+        raise SheetError(f"benches/fixture.sp: vdb and vthr are fed through {feeds[0]} and {feeds[1]} ohm")
+    ground = found(r"^\.param lgnd=(\S+) rgnd=(\S+)$", "ground return lgnd and rgnd")
     return {
         "tone_hz": tone,
         "tone_dbm": 10 * math.log10(amplitude ** 2 / (8 * 50) / 1e-3),
@@ -241,6 +253,11 @@ def fixture_figures():
         "iref_kelvin": float(iref[2]),
         "package_ohm": package_r,
         "package_h": package_l,
+        "vdb_v": spice_number(levels[1]),
+        "vthr_off_v": spice_number(levels[2]),
+        "detector_feed_ohm": feeds[0],
+        "ground_h": spice_number(ground[1]),
+        "ground_ohm": spice_number(ground[2]),
     }
 
 
@@ -577,8 +594,9 @@ class Sheet:
             "IHP SG13G2 that trims its own gain at power-up. An inductively degenerated cascode on "
             "sg13_lv NMOS takes its bias from a 5-bit current DAC. A source-follower peak detector reads "
             "the output while a tone is applied, and a preamplifier and a StrongARM latch tell a "
-            "successive-approximation state machine whether the gain is above its target. Five clocks "
-            "after reset is released the code is set, `done` rises and the latch's clock stops.",
+            "successive-approximation state machine whether the gain is above its target. The code is "
+            f"set, `done` rises and the latch's clock stops on the seventh rising edge of clk after reset is "
+            f"released, at most {7e9 / figures['clock_hz']:.0f} ns later. " + HELD_CODE,
             "",
             "```",
             readme_diagram(),
@@ -620,12 +638,20 @@ class Sheet:
             ["calibration tone at rfin", f"{figures['tone_dbm']:.1f} dBm available from 50 ohm at "
                                          f"{figures['tone_hz'] / 1e9:.2f} GHz"],
             ["calibration clock", f"{figures['clock_hz'] / 1e6:.0f} MHz"],
+            ["reset release against clk", "2.5 ns before a rising edge in every sign-off bench; at other phases "
+                                          "done comes up to one clock period later"],
             ["reset held after vdd reaches its final value, tone applied",
              f"{hold * 1e9:.0f} ns (the sign-off ramps vdd from 0 V in {ramp * 1e9:.0f} ns)"],
             ["reset held to recalibrate, vdd and bias settled, tone applied", f"{figures['release_s'] * 1e9:.0f} ns"],
             ["iref", f"{figures['iref_a'] * 1e6:.0f} uA x T / {figures['iref_kelvin']} K (PTAT)"],
+            ["vdb", f"{number(figures['vdb_v'])} V, through {number(figures['detector_feed_ohm'] / 1e3)} kohm"],
+            ["vthr", f"vdb {'-' if figures['vthr_off_v'] < 0 else '+'} {abs(figures['vthr_off_v']) * 1e3:g} mV "
+                     f"at every corner, through {number(figures['detector_feed_ohm'] / 1e3)} kohm"],
             ["supply feed in the testbench", f"{number(figures['package_h'] * 1e9)} nH and "
                                              f"{number(figures['package_ohm'])} ohm of package"],
+            ["ground return to the board", f"{number(figures['ground_h'] * 1e9)} nH and "
+                                           f"{number(figures['ground_ohm'])} ohm in every sign-off bench; K stays "
+                                           "above 1 only with a return this short"],
         ]
         return "\n".join([
             "## 3. Operating conditions", "",
@@ -725,6 +751,7 @@ class Sheet:
             f"*NF at each corner's calibrated code. The lines come from nf_sweep.txt of {noise_source}, the "
             f"dots from nf_noise.txt of the noise bench of {self.run_name()}.*", "",
             "## 6. Calibration", "",
+            HELD_CODE, "",
             "Band-centre S21 against the DAC code at every corner is plotted below, with the code that the "
             "circuit chose and the code that the exhaustive sweep finds closest to the target.", "",
             "![S21 against code](datasheet_code.png)", "",

@@ -171,6 +171,12 @@ def test_datasheet_figures_come_from_the_run(project):
     assert "| reset held after vdd reaches its final value, tone applied | 510 ns (the sign-off ramps vdd " \
            "from 0 V in 20 ns) |" in text
     assert "| reset held to recalibrate, vdd and bias settled, tone applied | 60 ns |" in text
+    assert "| vdb | 0.25 V, through 1 kohm |" in text
+    assert "| vthr | vdb - 33.525 mV at every corner, through 1 kohm |" in text
+    assert "| ground return to the board | 0.2 nH and 0.05 ohm in every sign-off bench; K stays above 1 " \
+           "only with a return this short |" in text
+    assert "clock stops on the seventh rising edge of clk after reset is released, at most 350 ns later." in text
+    assert text.count(datasheet.HELD_CODE) == 2
     assert "-25.0 dBm available from 50 ohm at 2.14 GHz" in text
     assert "| calibration clock | 20 MHz |" in text
     for name in ("datasheet_sparam.png", "datasheet_nf.png", "datasheet_code.png"):

@@ -4,7 +4,8 @@ alfselfcal is a 2.11-2.17 GHz low-noise amplifier IP on IHP SG13G2 that trims it
 power-up. An inductively degenerated cascode on sg13_lv NMOS takes its bias from a 5-bit
 current DAC. A source-follower peak detector reads the output, and a preamplifier and a
 StrongARM latch tell a successive-approximation state machine whether the gain is above
-13 dB. Five clocks after reset is released the code is set. Supply 1.08-1.32 V, -40 to 125 C.
+13 dB. The code is set, done rises and the latch's clock stops on the seventh rising edge of clk
+after reset is released, at most 350 ns later. Supply 1.08-1.32 V, -40 to 125 C.
 
 ## 1. Block diagram
 
