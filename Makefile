@@ -35,7 +35,8 @@ bench: venv rtl layout extracted
 	$(PYTHON) -m alfselfcal.touchstone build/bench/$(CORNER)/spec/sparam/$(CORNER) \
 	  build/bench/$(CORNER)/alfselfcal_$(CORNER)
 
-# About 2 minutes on one core: one calibration transient, then S21 at all 32 codes.
+# About 4 minutes on two cores: two calibration transients (from the operating point and after a
+# power-up), each then S21 at all 32 codes; the code printed is the one from the operating point.
 calibrate: venv rtl layout extracted
 	signoff sim signoff/alfselfcal.toml cal --corner $(CORNER) --samples 0 --out build/calibrate/$(CORNER)
 	@code=$$(sed -n 's/^code = \([0-9][0-9]*\)$$/\1/p' build/calibrate/$(CORNER)/spec/cal/$(CORNER)/post.log | tail -n 1); \

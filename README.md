@@ -108,6 +108,8 @@ fingers (the schematic's view, design review E7): S11 holds -8 dB in both at eve
 against the one with wire resistance: NF within 0.03 dB, S21 0.11-0.12 dB apart in the whole
 circuit, just outside the 0.1 dB within which the capacitance-only core may stand for the other
 (signoff/pending rc_whole_circuit). runs/size.md records the sizer's run with the ground return.
+runs/powerup.md records the calibration after a supply ramp from 0 V: the bias's settling, the
+reset hold of 510 ns that the rows powerup_code and powerup_function hold, and their 9 ps step.
 
 Records of the previous core (c3a723d's values, before the ground return entered the fixture),
 not renewed on this one: runs/crossings.md (the four crossings of the ranges; the stretch S11
@@ -131,11 +133,13 @@ make calibrate          # start-up calibration on transistors at the typical cor
 make test               # pytest, then `signoff run` on each configuration in signoff/, then the pending list
 ```
 
-`make calibrate` draws and extracts the two drawn cells, then runs the cal bench: one
-calibration transient of the whole circuit, then S21 at 2.14 GHz at all 32 codes. It takes
-about 2 minutes on one core and ends with `final code N at typical`, or fails when no code was
-printed. `make calibrate CORNER=slow_cold` runs another corner (typical, slow_cold, slow_hot,
-fast_cold, fast_hot).
+`make calibrate` draws and extracts the two drawn cells, then runs the cal bench twice side by
+side: a calibration transient of the whole circuit from the operating point, and one after a
+power-up (the supply ramped from 0 V, reset held 510 ns), each followed by S21 at 2.14 GHz at
+all 32 codes. It took 4.1 minutes with the two runs on two cores (6 CPU-minutes) and ends with
+`final code N at typical`, the code from the operating point, or fails when no code was
+printed; the power-up's code is in its rows powerup_code and powerup_function. `make calibrate
+CORNER=slow_cold` runs another corner (typical, slow_cold, slow_hot, fast_cold, fast_hot).
 
 The project needs the machine's tools: **`signoff`** (the sign-off command; `signoff help`),
 ngspice 45 with XSPICE and d_cosim, Icarus Verilog, Magic and Netgen (which signoff calls),
