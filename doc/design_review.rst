@@ -376,4 +376,6 @@ The table holds every finding in the order in which it was raised.
      - Met: the clean-clone ``.ci/run`` of 09dec94 took 1618 s (27.0 min) on 8 cores, spec
        1249 s and faults 321 s, SIGNOFF PASS for all three configurations; with the ground
        return, the rc core sign-off and the DAC's samples, that of 9402a46 took 1510 s (25.2
-       min), spec 1153 s and faults 309 s (seven), SIGNOFF PASS for all three
+       min), spec 1153 s and faults 309 s (seven), SIGNOFF PASS for all three; with the
+       power-up rows, that of 2c1fd5f took 1748 s (29.1 min), spec 1397 s and faults 299 s,
+       SIGNOFF PASS for all three

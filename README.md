@@ -43,7 +43,7 @@ The drawn cells are shown below (PNG from doc/layout_lna_core.py and doc/layout_
 ## 2. Results
 
 Every figure below comes from the whole `signoff run` of each configuration in `.ci/run` on a
-clean clone with an empty HOME (2026-12-25, commit 9402a46), unless the row says otherwise.
+clean clone with an empty HOME (2026-12-26, commit 2c1fd5f), unless the row says otherwise.
 Which cells each run extracted: lna_core and bias_dac were simulated on their extracted layouts
 (capacitance only, equal fingers merged) and peak_det, preamp and sa_latch on schematic
 transistors with estimated wire loads; signoff calls such a bench "on the schematic" because
@@ -51,11 +51,12 @@ one of its cells is a schematic. lna_core's own sign-off runs on its extraction 
 resistance, bias_dac's on its own extraction with each unit its own instance. All five corners
 were run (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125 C), each bench
 at the code that the circuit chose in its own calibration transient, with the package's supply
-feed (1 nH, 0.1 ohm) and ground return (0.2 nH, 0.05 ohm) in the fixture. That run (1510 s, 25.2
-minutes on 8 cores with nothing else running, 309 s of them the seven planted faults) ended
-SIGNOFF PASS for alfselfcal, lna_core and bias_dac; the clean-clone run of 90687b9 before it gave
-the same alfselfcal figures. The project's own budgets and review runs that stay open are listed in
-signoff/pending.
+feed (1 nH, 0.1 ohm) and ground return (0.2 nH, 0.05 ohm) in the fixture. That run (1748 s, 29.1
+minutes on 8 cores with nothing else running, 299 s of them the seven planted faults) ended
+SIGNOFF PASS for alfselfcal, lna_core and bias_dac. Its figures, to the digits that the datasheet prints,
+equal those of the clean-clone run of 9402a46 but for IIP3 at typical (-2.836 against -2.835
+dBm), and it adds the two power-up rows, whose runs take a 9 ps largest step (runs/powerup.md).
+The project's own budgets and review runs that stay open are listed in signoff/pending.
 
 The calibrating benches integrate with the trapezoidal rule at reltol 1e-5 and a 10 ps largest
 step (runs/convergence.md, a study of the previous core without the ground return, not
@@ -73,6 +74,8 @@ renewed). The detector threshold is centred over the five corners (runs/threshol
 | abs(Delta), 0.1-10 GHz | < 1 | 0.945 | 0.947 (fast_cold) | met |
 | calibration time after release | <= 500 ns | 303.14 ns | 303.25 ns (slow_cold) | met |
 | calibrated code against the sweep's best | <= 6 LSB | 2 LSB | 2 LSB (typical) | met |
+| calibrated code after a power-up: vdd ramped from 0 V in 20 ns, reset held 510 ns (project row) | <= 6 LSB | 2 LSB | 2 LSB (typical, slow_cold) | met |
+| band-centre S21 at that code (project row) | 11.5-14.5 dB | 13.36 dB | 12.78 dB (slow_cold) | met |
 | same, 10 mismatch samples at typical | <= 6 LSB, <= 500 ns | 1-3 LSB, 303.15 ns | 3 LSB | met |
 | power after calibration, 1.2 V 27 C | <= 13 mW | 6.37 mW | (typical only) | met |
 | offset sigma, 30 samples at typical | <= 0.7 mV | 0.511 mV | (typical only) | met |

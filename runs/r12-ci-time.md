@@ -336,3 +336,21 @@ PASS for all three configurations. The calibrating benches kept their time with 
 in the fixture (sparam at typical 108 s against 109 s), and the re-sized core's 46 M2 fingers
 against 120 shortened them; bias_dac's 50 DNL samples took its spec group to 210 s, inside the
 whole circuit's run.
+
+## With the power-up rows (2026-12-26)
+
+Two clean-clone `.ci/run` runs with an empty HOME, 8 cores, nothing else running. The power-up
+rows (runs/powerup.md) add five cal runs of 885 ns at a 9 ps largest step, 309-360 s each, about
+1 600 core-seconds.
+
+| commit | start (UTC) | whole run | spec group | faults | verdict |
+|---|---|---|---|---|---|
+| 8f1eafd | 2026-12-26 00:08:25 | 1801 s (30.0 min) | 1451 s | 303 s (7 of 7 caught) | SIGNOFF PASS for all three configurations |
+| 2c1fd5f | 2026-12-26 00:40:46 | 1748 s (29.1 min) | 1397 s | 299 s (7 of 7 caught) | SIGNOFF PASS for all three configurations |
+
+In the run of 8f1eafd the power-up rows came last in signoff/alfselfcal.toml, and their five runs
+started last (00:27-00:28 UTC) and alone made the spec group's last five minutes. In 2c1fd5f they
+come first of the project's rows; they start after the locked rows' runs (00:54-00:57 UTC), and
+the spec group ends with the slow_cold cal samples and model_blocks. The run meets the 30-minute
+aim with 52 s to spare. A 2-core machine was not tried; by the earlier estimate and the power-up
+runs' core-seconds it would take about 80 minutes for the spec group, within CI's 120 minutes.
