@@ -99,3 +99,10 @@ at 10 ps against +1.9708, -2.7284, -0.2854, +1.1416, +0.5846 mV at 9 ps).
 The power-up at 7 ps (`--at t_max=7p`) chose the codes of 9 ps at typical (12) and slow_cold
 (19), with S21 13.357 and 12.775 dB and margins 24-40 uV from 9 ps's (typical +2.0115, -2.7021,
 -0.2618, +1.1676, +0.6105 mV; slow_cold -3.0200, +1.7306, +0.0461, -1.2279, -0.7654 mV).
+
+## 6. In CI
+
+The rows powerup_code and powerup_function run these power-up runs at every corner. The
+clean-clone CI runs of 8f1eafd and 2c1fd5f gave the codes and S21 of section 4 at every corner
+(errors 2, 2, 0, 1 and 1 LSB; S21 13.357, 12.7755, 13.0556, 13.2068 and 13.252 dB), each run taking
+309-360 s beside the others (runs/r12-ci-time.md).
