@@ -26,7 +26,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, rf
+from . import kit, measure, rf
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/alfselfcal.toml"
@@ -262,11 +262,10 @@ def fixture_figures():
 
 
 def spice_number(word):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)(meg|[fpnumkg])?", word.strip().lower())
-    if not match:
-        raise SheetError(f"'{word}' is not a SPICE number")
-    return float(match[1]) * scale.get(match[2], 1.0)
+    try:
+        return kit.spice_number(word)
+    except ValueError as error:
+        raise SheetError(f"'{word}' is not a SPICE number") from error
 
 
 def readme_diagram():
