@@ -83,7 +83,7 @@ let tp = 1/2.14e9
 let w = 5*tp
 let tclk = 50n
 let tend = t_end
-let kgrid = (tend - 100n)/0.5n
+let kgrid = floor((tend - 100n)/0.5n + 0.5)
 let tol_x = 20e-6
 let tol_vb = 0.05*vb_lsb_mv*1e-3
 let tol_vdd = 0.1e-3
