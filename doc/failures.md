@@ -409,3 +409,7 @@ each block. Runs named here are recorded under runs/.
     double-precision times past 477 ns (1.06e-22 s); why the step falls that far at the strobe
     was not found. Fix: the power-up rows run at a 9 ps largest step (t_max), which chose the same
     codes as 10 ps from the operating point at the five corners (runs/powerup.md).
+85. **CI took 1801 s with the power-up rows.** Their five runs (885 ns at 9 ps, 309-328 s each)
+    came last in signoff/alfselfcal.toml, so signoff queued them last, and they alone made the spec
+    group's last five minutes (the clean-clone run of 8f1eafd). Fix: the power-up rows come first
+    of the project's rows; the clean-clone run of 2c1fd5f took 1748 s (runs/r12-ci-time.md).
