@@ -373,9 +373,10 @@ The table holds every finding in the order in which it was raised.
        function_typical at one corner.
      - runs/r12-ci-time.md (settling, the shortened benches against the long ones, each
        fault's time, the clean-clone CI run).
-     - Met: the clean-clone ``.ci/run`` of 09dec94 took 1618 s (27.0 min) on 8 cores, spec
+     - Open: the clean-clone ``.ci/run`` of 09dec94 took 1618 s (27.0 min) on 8 cores, spec
        1249 s and faults 321 s, SIGNOFF PASS for all three configurations; with the ground
        return, the rc core sign-off and the DAC's samples, that of 9402a46 took 1510 s (25.2
        min), spec 1153 s and faults 309 s (seven), SIGNOFF PASS for all three; with the
-       power-up rows, that of 2c1fd5f took 1748 s (29.1 min), spec 1397 s and faults 299 s,
-       SIGNOFF PASS for all three
+       power-up rows, that of 2c1fd5f took 1748 s (29.1 min) and that of 633884f 1983 s
+       (33.1 min), the same circuit and rows, SIGNOFF PASS for all three; the aim is not met
+       reliably (signoff/pending r12_ci_time)

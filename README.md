@@ -53,7 +53,8 @@ were run (typical: tt 1.2 V 27 C; ss 1.08 V -40 and 125 C; ff 1.32 V -40 and 125
 at the code that the circuit chose in its own calibration transient, with the package's supply
 feed (1 nH, 0.1 ohm) and ground return (0.2 nH, 0.05 ohm) in the fixture. That run (1748 s, 29.1
 minutes on 8 cores with nothing else running, 299 s of them the seven planted faults) ended
-SIGNOFF PASS for alfselfcal, lna_core and bias_dac. Its figures, to the digits that the datasheet prints,
+SIGNOFF PASS for alfselfcal, lna_core and bias_dac; a later one of the same circuit and rows
+(633884f) took 1983 s, so the 30-minute aim is not met reliably (signoff/pending). Its figures, to the digits that the datasheet prints,
 equal those of the clean-clone run of 9402a46 but for IIP3 at typical (-2.836 against -2.835
 dBm), and it adds the two power-up rows, whose runs take a 9 ps largest step (runs/powerup.md).
 The project's own budgets and review runs that stay open are listed in signoff/pending.

@@ -275,3 +275,4 @@ The items below are not met or not built yet, as the project's pending list stat
 | Budgets and review runs not met yet (schematic unless said) | sizer_delta_target | the sizer's own target \|Delta\| < 0.9 is missed: 0.944 at code 0, 0.1 GHz in the sizer's deck of the re-sized core (runs/size.md, with the ground return); the binding row, below 1, is met (0.943-0.947 at the five corners, whole circuit, 2026-12-25 13:38 check of 807b1fb's values). Three recorded attempts before the re-size: a Delta-weighted sizer run kept 0.934, no gene moving the 0.1 GHz end by more than 0.0014 (sizer-weight); 30 ohm in series with the tap and Rt 1300 ohm reads 0.883 in the deck but up to 0.907 at best-case passives (sizer-outseries); 2 kohm from rfin to vss reads 0.886-0.888 at all nine points but costs 0.13-0.17 dB of NF (sizer-inshunt); not adopted: the NF is worth more than the margin on a met row |
 | Budgets and review runs not met yet (schematic unless said) | sizer_k_target | the sizer's own target K >= 1.2 below 5 GHz at codes 0 and 31 at every corner is missed: 1.016 at code 31, 1.58 GHz, fast_hot in the sizer's deck (runs/size.md); the binding row, above 1, is met at 1.0115 (fast_hot, whole circuit, same check). The sizer's deck reads K there 0.03 below to 0.3 above the whole circuit's (three sizings of this issue, doc/failures.md); one recorded attempt (the sizer's run 3 with this target, from run 2's values at 0.945) |
 | Budgets and review runs not met yet (schematic unless said) | rc_whole_circuit | the whole circuit's sign-off keeps the capacitance-only merged core although its record shows S21 0.106-0.111 dB (typical, same code) and 0.12 dB (fast_hot, one code apart) from the core extracted with resistance, against 0.1 dB; NF within 0.026 dB (runs/extraction-rc.md, make extraction-rc on 90687b9). The rc netlist's calibration transient takes about 8 minutes against 2, so the calibrating benches on it do not fit CI's 30 minutes. The remaining resistance is ls's 0.19 ohm, mostly M1's own source contacts and Via1 cuts. One recorded attempt (the E2 layout repair: 0.41 dB of NF and 0.5 dB of S21 to 0.03 and 0.11 dB) |
+| Budgets and review runs not met yet (schematic unless said) | r12_ci_time | the whole clean-clone .ci/run within 30 minutes on 8 cores: 1748 s in the run of 2c1fd5f and 1983 s in that of 633884f, the same sign-off circuit, benches and rows (runs/r12-ci-time.md); the five power-up runs (design review R2) added about 1 600 core-seconds, about 320 s each at 885 ns and a 9 ps largest step. No attempt to shorten them is recorded yet; a 2-core machine is estimated at about 90 minutes, within CI's 120 |

@@ -347,10 +347,15 @@ rows (runs/powerup.md) add five cal runs of 885 ns at a 9 ps largest step, 309-3
 |---|---|---|---|---|---|
 | 8f1eafd | 2026-12-26 00:08:25 | 1801 s (30.0 min) | 1451 s | 303 s (7 of 7 caught) | SIGNOFF PASS for all three configurations |
 | 2c1fd5f | 2026-12-26 00:40:46 | 1748 s (29.1 min) | 1397 s | 299 s (7 of 7 caught) | SIGNOFF PASS for all three configurations |
+| 633884f | 2026-12-26 01:16:16 | 1983 s (33.1 min) | 1585 s | 346 s (7 of 7 caught) | SIGNOFF PASS for all three configurations |
 
 In the run of 8f1eafd the power-up rows came last in signoff/alfselfcal.toml, and their five runs
 started last (00:27-00:28 UTC) and alone made the spec group's last five minutes. In 2c1fd5f they
 come first of the project's rows; they start after the locked rows' runs (00:54-00:57 UTC), and
-the spec group ends with the slow_cold cal samples and model_blocks. The run meets the 30-minute
-aim with 52 s to spare. A 2-core machine was not tried; by the earlier estimate and the power-up
+the spec group ends with the slow_cold cal samples and model_blocks. The run of 2c1fd5f met the 30-minute
+aim with 52 s to spare; that of 633884f, whose sign-off circuit, benches and rows are the same
+(it changes documents and a settling deck outside CI), took 1983 s and missed it by 183 s, its
+spec group and faults each 13-16 % slower. Why the second run was slower was not looked into; the
+two runs give this machine's spread, 1748 to 1983 s, and the aim is not met reliably
+(signoff/pending r12_ci_time). A 2-core machine was not tried; by the earlier estimate and the power-up
 runs' core-seconds it would take about 80 minutes for the spec group, within CI's 120 minutes.
